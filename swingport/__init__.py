@@ -1,0 +1,1 @@
+# swing-port cell generators

@@ -1,0 +1,188 @@
+# LEF abstract writer
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from swingport import template
+
+ROUTING_LAYERS = ("Metal1", "Metal2", "Metal3")
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+class LefError(Exception):
+    pass
+
+
+def pin_directions(schematic, cell_name):
+    text = Path(schematic).read_text()
+    inside = False
+    ports = None
+    info = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell_name:
+            inside = True
+            ports = words[2:]
+            continue
+        if inside and words[0].lower() == ".ends":
+            break
+        if inside and words[0].upper() == "*.PININFO":
+            for item in words[1:]:
+                match = re.fullmatch(r"([^:]+):([IOB])", item)
+                if not match:
+                    raise LefError(f"{schematic}: unreadable PININFO item '{item}'")
+                info[match.group(1)] = DIRECTIONS[match.group(2)]
+    if ports is None:
+        raise LefError(f"{schematic}: no subcircuit {cell_name}")
+    missing = [port for port in ports if port not in info]
+    if missing:
+        raise LefError(f"{schematic}: PININFO gives no direction for {' '.join(missing)}")
+    return ports, info
+
+
+def _um(value, dbu):
+    return f"{value * dbu:.3f}".rstrip("0").rstrip(".")
+
+
+def _rects(region, dbu):
+    rects = []
+    for polygon in region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+        box = polygon.bbox()
+        if polygon.area() != box.area():
+            raise LefError(f"non-rectangular piece at {box}; only Manhattan shapes are written")
+        rects.append(box)
+    rects.sort(key=lambda b: (b.bottom, b.left, b.top, b.right))
+    return [f"RECT {_um(b.left, dbu)} {_um(b.bottom, dbu)} {_um(b.right, dbu)} {_um(b.top, dbu)} ;" for b in rects]
+
+
+def _labels(layout, cell, layer_name):
+    found = []
+    iterator = cell.begin_shapes_rec(template.layer(layout, layer_name + ".text"))
+    while not iterator.at_end():
+        shape = iterator.shape()
+        if shape.is_text():
+            text = shape.text.transformed(iterator.trans())
+            found.append((text.string, text.trans.disp))
+        iterator.next()
+    return found
+
+
+def abstract(gds_path, cell_name, ports, directions):
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise LefError(f"{gds_path}: no cell {cell_name}")
+    dbu = layout.dbu
+
+    # Read the size from the boundary
+    boundary = db.Region(cell.begin_shapes_rec(template.layer(layout, "Boundary")))
+    if boundary.count() != 1 or not boundary.is_box():
+        raise LefError(f"{gds_path}: {cell_name} needs exactly one boundary box on 189/4")
+    size = boundary.bbox()
+    if size.left != 0 or size.bottom != 0:
+        raise LefError(f"{gds_path}: boundary of {cell_name} does not start at the origin")
+
+    # Collect pin shapes by the labels that sit on them
+    pins = {port: {} for port in ports}
+    obstruction = {}
+    for layer_name in ROUTING_LAYERS:
+        metal = db.Region(cell.begin_shapes_rec(template.layer(layout, layer_name))).merged()
+        pin_region = db.Region(cell.begin_shapes_rec(template.layer(layout, layer_name + ".pin"))).merged()
+        taken = db.Region()
+        for net, point in _labels(layout, cell, layer_name):
+            if net not in pins:
+                raise LefError(f"{gds_path}: label {net} on {layer_name} is not a port of {cell_name}")
+            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            shapes = pin_region.interacting(probe)
+            if shapes.is_empty():
+                raise LefError(f"{gds_path}: label {net} on {layer_name} sits on no pin shape")
+            if not (shapes - metal).is_empty():
+                raise LefError(f"{gds_path}: pin {net} on {layer_name} is not all on drawn metal")
+            pins[net].setdefault(layer_name, db.Region())
+            pins[net][layer_name] += shapes
+            taken += shapes
+        rest = metal - taken
+        if not rest.is_empty():
+            obstruction[layer_name] = rest
+
+    missing = [port for port in ports if not pins[port]]
+    if missing:
+        raise LefError(f"{gds_path}: no pin shape for {' '.join(missing)}")
+
+    # Write the macro
+    lines = [f"MACRO {cell_name}",
+             "  CLASS CORE ;",
+             "  ORIGIN 0 0 ;",
+             f"  FOREIGN {cell_name} 0 0 ;",
+             f"  SIZE {_um(size.width(), dbu)} BY {_um(size.height(), dbu)} ;",
+             "  SYMMETRY X Y ;",
+             "  SITE CoreSite ;"]
+    for port in ports:
+        lines.append(f"  PIN {port}")
+        lines.append(f"    DIRECTION {directions[port]} ;")
+        lines.append(f"    USE {SUPPLIES.get(port, 'SIGNAL')} ;")
+        if port in SUPPLIES:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for layer_name in ROUTING_LAYERS:
+            if layer_name in pins[port]:
+                lines.append(f"      LAYER {layer_name} ;")
+                lines.extend(f"        {rect}" for rect in _rects(pins[port][layer_name].merged(), dbu))
+        lines.append("    END")
+        lines.append(f"  END {port}")
+    if obstruction:
+        lines.append("  OBS")
+        for layer_name in ROUTING_LAYERS:
+            if layer_name in obstruction:
+                lines.append(f"    LAYER {layer_name} ;")
+                lines.extend(f"      {rect}" for rect in _rects(obstruction[layer_name], dbu))
+        lines.append("  END")
+    lines.append(f"END {cell_name}")
+    return lines
+
+
+def write(gds_path, cell_name, out_path, schematic=None):
+    schematic = schematic or Path("cells") / f"{cell_name}.spice"
+    ports, directions = pin_directions(schematic, cell_name)
+    for supply in SUPPLIES:
+        if supply in directions:
+            directions[supply] = "INOUT"
+    lines = abstract(gds_path, cell_name, ports, directions)
+    header = [f"# Generated by swingport/lef.py from {Path(gds_path).name}; do not edit",
+              "VERSION 5.8 ;",
+              'BUSBITCHARS "[]" ;',
+              'DIVIDERCHAR "/" ;',
+              ""]
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = out_path.with_suffix(".tmp")
+    temporary.write_text("\n".join(header + lines + ["", "END LIBRARY", ""]))
+    temporary.replace(out_path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write a LEF abstract from a finished cell layout")
+    parser.add_argument("gds")
+    parser.add_argument("cell")
+    parser.add_argument("out")
+    parser.add_argument("--schematic")
+    args = parser.parse_args(argv)
+    print(f"lef: {args.cell} from {args.gds}")
+    try:
+        write(args.gds, args.cell, args.out, args.schematic)
+    except (LefError, OSError) as error:
+        print(f"lef: error: {error}", file=sys.stderr)
+        return 1
+    print(f"lef: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

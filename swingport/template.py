@@ -1,0 +1,103 @@
+# Row cell template
+import klayout.db as db
+
+HEIGHT_UM = 3.78
+SITE_UM = 0.48
+TRACK_OFFSET_UM = 0.24
+RAIL_HALF_UM = 0.22
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "SalBlock": (28, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "Boundary": (189, 4),
+}
+
+# Kit row geometry, in um: the rails, tap strips, wells and implants of the
+# kit's own cells, so that a cell abuts them and itself in every flip.
+_RAILS = {"VSS": (-0.22, 0.22), "VDD": (3.56, 4.00)}
+_TAPS = {"VSS": (-0.15, 0.15), "VDD": (3.63, 3.93)}
+_TAP_CONTACT_Y = {"VSS": 0.0, "VDD": 3.78}
+_CONTACT_UM = 0.16
+_NWELL = (-0.24, 1.75, 0.24, 4.17)
+_PSD_TAP = (-0.065, -0.18, 0.065, 0.18)
+_PSD_PMOS = (-0.065, 1.76, 0.065, 3.60)
+_LABEL_SIZE_UM = 0.2
+
+
+def layer(layout, name):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def box(layout, left, bottom, right, top):
+    return db.Box(*(round(v / layout.dbu) for v in (left, bottom, right, top)))
+
+
+def sites(width_um):
+    count = round(width_um / SITE_UM)
+    if count < 1 or abs(count * SITE_UM - width_um) > 1e-6:
+        raise ValueError(f"cell width {width_um} um is not a whole number of {SITE_UM} um sites")
+    return count
+
+
+def track_x(index):
+    return TRACK_OFFSET_UM + SITE_UM * index
+
+
+def label(layout, cell, layer_name, x, y, net):
+    text = db.Text(net, db.Trans(db.Point(round(x / layout.dbu), round(y / layout.dbu))))
+    text.size = round(_LABEL_SIZE_UM / layout.dbu)
+    text.halign = db.HAlign.HAlignCenter
+    text.valign = db.VAlign.VAlignCenter
+    cell.shapes(layer(layout, layer_name + ".text")).insert(text)
+
+
+def pin(layout, cell, layer_name, box_um, net):
+    left, bottom, right, top = box_um
+    shape = box(layout, left, bottom, right, top)
+    cell.shapes(layer(layout, layer_name)).insert(shape)
+    cell.shapes(layer(layout, layer_name + ".pin")).insert(shape)
+    label(layout, cell, layer_name, (left + right) / 2, (bottom + top) / 2, net)
+
+
+def draw(layout, cell, width_um):
+    sites(width_um)
+    width = width_um
+
+    # Draw rails with their pins and labels
+    for net, (bottom, top) in _RAILS.items():
+        pin(layout, cell, "Metal1", (0.0, bottom, width, top), net)
+
+    # Draw tap strips with a contact on every site
+    for net, (bottom, top) in _TAPS.items():
+        cell.shapes(layer(layout, "Activ")).insert(box(layout, 0.0, bottom, width, top))
+        y = _TAP_CONTACT_Y[net]
+        for index in range(sites(width_um)):
+            x = track_x(index)
+            cell.shapes(layer(layout, "Cont")).insert(
+                box(layout, x - _CONTACT_UM / 2, y - _CONTACT_UM / 2, x + _CONTACT_UM / 2, y + _CONTACT_UM / 2))
+
+    # Draw wells and implants
+    left, bottom, right, top = _NWELL
+    cell.shapes(layer(layout, "NWell")).insert(box(layout, left, bottom, width + right, top))
+    for left, bottom, right, top in (_PSD_TAP, _PSD_PMOS):
+        cell.shapes(layer(layout, "pSD")).insert(box(layout, left, bottom, width + right, top))
+
+    # Draw boundary
+    cell.shapes(layer(layout, "Boundary")).insert(box(layout, 0.0, 0.0, width, HEIGHT_UM))

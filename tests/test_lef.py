@@ -1,0 +1,100 @@
+# LEF writer tests
+import klayout.db as db
+import pytest
+
+from swingport import lef, template
+
+SCHEMATIC = """.subckt CML_CASE VBN Y VDD VSS
+*.PININFO VBN:I Y:O VDD:B VSS:B
+.ends
+"""
+
+
+def build(tmp_path, pins=(("Metal2", (0.14, 0.5, 0.34, 3.2), "VBN"), ("Metal2", (0.62, 0.5, 0.82, 3.2), "Y")),
+          boundary=True, schematic=SCHEMATIC):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("CML_CASE")
+    template.draw(layout, cell, 1.44)
+    if not boundary:
+        cell.shapes(template.layer(layout, "Boundary")).clear()
+    for layer_name, box_um, net in pins:
+        template.pin(layout, cell, layer_name, box_um, net)
+
+    # Add an inner wire that must become an obstruction
+    cell.shapes(template.layer(layout, "Metal1")).insert(template.box(layout, 1.0, 1.0, 1.2, 2.0))
+    gds = tmp_path / "CML_CASE.gds"
+    layout.write(str(gds))
+    spice = tmp_path / "CML_CASE.spice"
+    spice.write_text(schematic)
+    return gds, spice
+
+
+def test_writes_pins_and_obstruction(tmp_path):
+    print("writing a LEF from a two-pin case")
+    gds, spice = build(tmp_path)
+    out = tmp_path / "CML_CASE.lef"
+    lef.write(gds, "CML_CASE", out, spice)
+    text = out.read_text()
+    assert "SIZE 1.44 BY 3.78 ;" in text
+    assert "PIN VBN\n    DIRECTION INPUT ;" in text
+    assert "PIN Y\n    DIRECTION OUTPUT ;" in text
+    assert "RECT 0.14 0.5 0.34 3.2 ;" in text
+    assert "USE POWER ;" in text and "USE GROUND ;" in text
+    assert "  OBS\n    LAYER Metal1 ;\n      RECT 1 1 1.2 2 ;" in text
+    assert text.rstrip().endswith("END LIBRARY")
+
+
+def test_missing_direction_fails(tmp_path):
+    print("a port without a PININFO direction must fail")
+    gds, spice = build(tmp_path, schematic=SCHEMATIC.replace(" Y:O", ""))
+    out = tmp_path / "CML_CASE.lef"
+    with pytest.raises(lef.LefError, match="no direction for Y"):
+        lef.write(gds, "CML_CASE", out, spice)
+    assert not out.exists()
+
+
+def test_garbled_pininfo_fails(tmp_path):
+    print("a garbled PININFO item must fail")
+    gds, spice = build(tmp_path, schematic=SCHEMATIC.replace("Y:O", "Y=O"))
+    with pytest.raises(lef.LefError, match="unreadable PININFO"):
+        lef.write(gds, "CML_CASE", tmp_path / "CML_CASE.lef", spice)
+
+
+def test_port_without_pin_fails(tmp_path):
+    print("a port with no pin shape must fail")
+    gds, spice = build(tmp_path, pins=(("Metal2", (0.14, 0.5, 0.34, 3.2), "VBN"),))
+    out = tmp_path / "CML_CASE.lef"
+    with pytest.raises(lef.LefError, match="no pin shape for Y"):
+        lef.write(gds, "CML_CASE", out, spice)
+    assert not out.exists()
+
+
+def test_label_of_unknown_net_fails(tmp_path):
+    print("a label that is no port must fail")
+    gds, spice = build(tmp_path, pins=(("Metal2", (0.14, 0.5, 0.34, 3.2), "VBN"),
+                                       ("Metal2", (0.62, 0.5, 0.82, 3.2), "Y"),
+                                       ("Metal2", (1.10, 0.5, 1.30, 3.2), "Z")))
+    with pytest.raises(lef.LefError, match="label Z"):
+        lef.write(gds, "CML_CASE", tmp_path / "CML_CASE.lef", spice)
+
+
+def test_missing_boundary_fails(tmp_path):
+    print("a layout without its boundary must fail")
+    gds, spice = build(tmp_path, boundary=False)
+    with pytest.raises(lef.LefError, match="boundary"):
+        lef.write(gds, "CML_CASE", tmp_path / "CML_CASE.lef", spice)
+
+
+def test_missing_cell_fails(tmp_path):
+    print("an unknown cell name must fail")
+    gds, spice = build(tmp_path)
+    with pytest.raises(lef.LefError):
+        lef.write(gds, "CML_NONE", tmp_path / "CML_NONE.lef", spice)
+
+
+def test_template_rejects_partial_site():
+    print("a width that is not a whole number of sites must fail")
+    with pytest.raises(ValueError, match="sites"):
+        template.sites(1.50)
+    assert template.sites(1.44) == 3

@@ -1,0 +1,55 @@
+# swing-port
+
+swing-port is a MOS current-mode logic (CML) cell library for IHP SG13G2, built on the kit's 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`. It serves an optical-link retimer and 2:1 multiplexer that must run at the least energy per bit the process allows.
+
+A cell is a differential pair or a stack of pairs, with pMOS loads and an nMOS tail. Every switching and tail device runs at one current density J, and a cell grows only by its finger count Nf at a fixed finger width and gate length (`tech/sizing.toml`). The swing is the tail current times the load resistance. CML_BIAS holds that product at the target swing dV at every corner: one replica loop sets the tail bias VBN, a second sets the load bias VBP, and the swing reference is a copy of the reference current through a kit rppd resistor. Every CML signal is a pair (X and X_N), and every CML cell takes VBN and VBP on its own Metal2 tracks.
+
+Layouts are generated, never drawn by hand. lclayout places and routes one unit slice of each cell from a technology file that is generated from the kit's rule values (`tech/rules.toml`). klayout.db then places Nf slices side by side, joins their nets, and adds the bias tracks, the taps, the boundary and the pins. A cell that lclayout cannot produce is drawn by klayout.db, and `make` prints that fallback list with the reason for each cell.
+
+## Cells
+
+| Cell | Function | Ports |
+|---|---|---|
+| CML_BIAS | VBN and VBP from a reference current | IREF, VBN, VBP, VDD, VSS |
+| CML_BUF_1 | Y = A, tail 2 x Wf x J | A, A_N, Y, Y_N, VBN, VBP, VDD, VSS |
+| CML_BUF_2 | Y = A, twice the tail fingers of CML_BUF_1 | A, A_N, Y, Y_N, VBN, VBP, VDD, VSS |
+
+The block sources its reference current into IREF. The other cells of the plan, the routed block, the Liberty and Verilog views and the device study are not built yet. `signoff/pending` lists each of them.
+
+## Getting started
+
+You need a machine of the project's kind, with the EDA tools and the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`). Two commands do all the set-up and the work on a fresh machine:
+
+```
+make          # build the library: both Python environments, every cell's GDS and LEF, the fallback list
+make test     # build, run the project's tests, then the sign-off
+```
+
+`make` creates two environments. `.venv` holds the project's own code with KLayout 0.30. `.venv-lclayout` holds lclayout 0.0.18 with KLayout 0.29, because lclayout 0.0.18 crashes in notch filling with KLayout 0.30. The finished layouts go to `build/gds/` and the abstracts to `build/lef/`. After a change that moves a cell, run `make views` and commit `lef/`, since the sign-off compares the committed LEF with the rebuilt one.
+
+CI runs `.ci/run`, which installs what it uses and calls `make test`. It prints each stage's wall time.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the project's machines. It judges DRC, abutment, LVS, extraction, LEF, originality, the routed block, logic, Liberty, arcs, the project's benches, committed views and faults. The project repeats none of these checks.
+
+```
+signoff run signoff/cml.toml
+```
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed items, each of which stands in `signoff/pending` with its reason. That file also lists every cell, view, bench, fault and study of the plan that is not built yet, so no release is made while it holds a row.
+
+`signoff/cml.limits.toml` is the locked specification. It is a copy that signoff compares with the lock itself, so you must never edit it here.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| tech/ | rule table, sizing table, generated lclayout technology file |
+| cells/ | one SPICE netlist for each cell (the LVS schematic), stored lclayout placements |
+| swingport/ | Python package: rule table, generators, layout finishing, LEF writer, simulation runner |
+| benches/ | ngspice decks |
+| signoff/ | cml.toml, the locked cml.limits.toml, and pending |
+| lef/ | committed LEF abstracts |
+| doc/ | design review table and notes |
+| tests/ | pytest tests, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (patches) |
