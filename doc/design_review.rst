@@ -1,0 +1,64 @@
+Design review
+=============
+
+This table follows each finding of the plan's design review to the fix that swing-port carries and to the test or run that covers it. Where that test is not built yet, the row names its entry in ``signoff/pending``, and the finding stays open until the entry is gone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR1
+     - high
+     - Two-level stacks do not steer or hold at a 0.3 V swing: a stacked AND2 misroutes 12.6% of its tail at tt and 16.2% at ss, and a latch follows D during hold.
+     - dV is 0.40 V and J is 0.05 mA/um, both provisional in ``tech/sizing.toml`` until the device study chooses them under the steering, saturation and hold criteria.
+     - Pending: ``mission:study:device`` and ``mission:bench:steering``.
+   * - DR2
+     - high
+     - Gate-grounded pMOS loads do not hold the swing across corners (one finger is 3.0 kOhm at ff, -40 C and 7.8 kOhm at ss, 125 C).
+     - Every cell takes VBP on its own Metal2 track, and CML_BIAS drives VBP from a replica so that the tail current times the load resistance equals dV.
+     - The CML_BIAS DC test (``tests/test_bias_dc.py`` on the schematic, and the ``bias_dc`` rows of ``signoff/cml.toml`` on the extracted netlist) at tt and ss. Pending: ``mission:bench:swing`` and ``mission:bench:chain``.
+   * - DR3
+     - high
+     - Tails mirrored from a diode reference run at 0.61 to 0.90 of the reference at the cells' real V_DS.
+     - VBN comes from a loop around a replica of the tallest stack whose top node is held at VDD minus dV.
+     - The CML_BIAS DC test checks the buffer's tail at J within the sizing table's tolerance at tt and ss. Pending: ``mission:bench:j_invariant`` and ``mission:fault:tail_finger_removed``.
+   * - DR4
+     - high
+     - lclayout reads sg13_lv_nmos as a pMOS and skips X lines, so the kit-named netlists load wrongly or as nothing.
+     - ``swingport/slicenet.py`` writes each slice's lclayout netlist as M lines with models nmos and pmos; LVS stays on the kit-named netlist.
+     - ``tests/test_slicenet.py`` loads the generated netlist with lclayout's reader and compares n and p counts and widths with the schematic, and a kit-named case must fail.
+   * - DR5
+     - high
+     - lclayout 0.0.18 crashes with KLayout 0.30, finds no placement for 16 separate fingers within 300 s, and its contacted gate pitch exceeds the site.
+     - lclayout runs in its own environment with KLayout 0.29 on one unit slice per cell, under a time limit, with stored placements; klayout.db arrays Nf slices and puts the pins on the 0.24 um tracks.
+     - ``make`` runs lclayout on every slice and prints each run time; ``tests/test_slice.py``; signoff lef. Pending: ``mission:bench:layout_scan``.
+   * - DR6
+     - high
+     - Liberty thresholds at 87.5% of VDD do not match signoff's reading of thresholds as shares of each pin's levels.
+     - 50% delay and 20/80% slew thresholds, with levels given for every CML pin in ``signoff/cml.toml``.
+     - Pending: ``mission:view:liberty`` and ``mission:view:characteriser``.
+   * - DR7
+     - high
+     - A full characterisation grid does not fit the CI budget on 2 cores.
+     - A runs-and-seconds table per cell, constraints on one point, a central block first, stage times printed by ``.ci/run``.
+     - ``.ci/run`` and ``make test`` print each stage's wall time. Pending: ``mission:view:characteriser``.
+   * - DR8
+     - high
+     - The flow's port buffering and repair put kit CMOS buffers on CML nets, and the routed LVS still passes.
+     - Port buffering, repair_design, repair_timing and clock tree synthesis are off for the block.
+     - Pending: ``mission:block:netlist_compare``.
+   * - DR9
+     - medium
+     - A three-finger tail has a mismatch sigma of 9.4%, so a band set without it fails mismatch samples.
+     - Swing and steering rows run 30 fixed-seed mismatch samples; the band and finger counts are set with that sigma in view.
+     - Pending: ``mission:bench:swing`` and ``mission:bench:steering``.
+   * - DR10
+     - medium
+     - A divide-by-two planned only at its toggle limit loses its state at 1 to 2 GHz.
+     - CML_DIV2 must also divide at 100 MHz.
+     - Pending: ``mission:cell:CML_DIV2`` and ``mission:bench:toggle``.
