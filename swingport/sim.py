@@ -1,0 +1,394 @@
+# ngspice runner
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZING = ROOT / "tech" / "sizing.toml"
+LIMITS = ROOT / "signoff" / "cml.limits.toml"
+BENCHES = ROOT / "benches"
+CELLS = ROOT / "cells"
+BUILD = ROOT / "build" / "bench"
+
+KIT = "ihp-sg13g2"
+BEGIN = "@@measurements"
+END = "@@end"
+TIMEOUT_S = 300
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+MEASUREMENT = re.compile(rf"^\s*([a-z][a-z0-9_]*)\s*=\s*({NUMBER}|[-+]?nan|[-+]?inf)\s*$", re.IGNORECASE)
+DEVICE = re.compile(r"^(?P<name>\S+)\s+(?P<body>.*)$")
+
+# ngspice reports these and still exits 0
+FAILURES = [
+    re.compile(r"^\s*error\b", re.IGNORECASE),
+    re.compile(r"\baborted\b", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"could not find", re.IGNORECASE),
+    re.compile(r"unknown (subckt|model|device|parameter)", re.IGNORECASE),
+    re.compile(r"no such (vector|parameter)", re.IGNORECASE),
+    re.compile(r"is not available", re.IGNORECASE),
+    re.compile(r"\bfatal\b", re.IGNORECASE),
+]
+
+
+class SimError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    mos: str
+    res: str
+    cap: str
+
+
+def load_sizing(path=SIZING):
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            table = tomllib.load(handle)
+    except OSError as error:
+        raise SimError(f"cannot read sizing table {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SimError(f"{path}: {error}") from None
+    try:
+        sizing = {
+            "wf_um": float(table["device"]["wf_um"]),
+            "l_um": float(table["device"]["l_um"]),
+            "j_ma_per_um": float(table["operating"]["j_ma_per_um"]),
+            "dv_v": float(table["operating"]["dv_v"]),
+            "j_tolerance_pct": float(table["operating"]["j_tolerance_pct"]),
+            "swing_min_v": float(table["operating"]["swing_min_v"]),
+            "swing_max_v": float(table["operating"]["swing_max_v"]),
+            "nf": {name: int(cell["nf"]) for name, cell in table.get("cell", {}).items()},
+        }
+    except (KeyError, TypeError, ValueError) as error:
+        raise SimError(f"{path}: missing or unreadable key {error}") from None
+    if not sizing["swing_min_v"] < sizing["swing_max_v"]:
+        raise SimError(f"{path}: swing_min_v must lie below swing_max_v")
+    return sizing
+
+
+def load_corner(name, path=LIMITS):
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            table = tomllib.load(handle)
+    except OSError as error:
+        raise SimError(f"cannot read corner table {path}: {error.strerror}") from None
+    if table.get("kit") != KIT:
+        raise SimError(f"{path}: kit {table.get('kit')!r} is not {KIT}")
+    for entry in table.get("corner", []):
+        if entry.get("name") == name:
+            try:
+                return Corner(name, float(entry["vdd"]), float(entry["temp"]), "mos_" + entry["process"],
+                              "res_" + entry.get("res", "typ"), "cap_" + entry.get("cap", "typ"))
+            except (KeyError, TypeError, ValueError) as error:
+                raise SimError(f"{path}: corner {name} lacks {error}") from None
+    raise SimError(f"{path}: no corner named {name!r}")
+
+
+def reference_current(sizing):
+    try:
+        nf = sizing["nf"]["CML_BIAS"]
+    except KeyError:
+        raise SimError("the sizing table gives no nf for CML_BIAS") from None
+    return nf * sizing["wf_um"] * sizing["j_ma_per_um"] * 1e-3
+
+
+def bench_params(sizing):
+    return {"dv": sizing["dv_v"], "iref": reference_current(sizing)}
+
+
+def corner_include(corner, params):
+    lines = [
+        f"* corner {corner.name}",
+        f".lib cornerMOSlv.lib {corner.mos}",
+        f".lib cornerRES.lib {corner.res}",
+        f".lib cornerCAP.lib {corner.cap}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+    ]
+    lines += [f".param {key}={value:.6g}" for key, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimError("PDK_ROOT is not set; it must point at the folder that holds ihp-sg13g2")
+    kit = Path(root) / KIT
+    if not (kit / "libs.tech" / "ngspice" / "models").is_dir():
+        raise SimError(f"{kit} has no libs.tech/ngspice/models")
+    return Path(root)
+
+
+def patch(text, replacements, where):
+    for old, new in replacements:
+        count = text.count(old)
+        if count != 1:
+            raise SimError(f"{where}: patch text {old!r} found {count} times, not once")
+        text = text.replace(old, new)
+    return text
+
+
+def prepare(deck, corner, run_dir, cells=(), params=None, patches=None):
+    deck = Path(deck)
+    run_dir = Path(run_dir)
+    root = kit_root()
+    if not deck.is_file():
+        raise SimError(f"no deck {deck}")
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+
+    # Copy the kit's model setup and keep ngspice to one thread
+    init = root / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    try:
+        text = init.read_text()
+    except OSError as error:
+        raise SimError(f"cannot read {init}: {error.strerror}") from None
+    (run_dir / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+
+    # Write the corner and copy the deck and its cells
+    (run_dir / "corner.inc").write_text(corner_include(corner, params or {}))
+    patches = patches or {}
+    for cell in cells:
+        source = CELLS / f"{cell}.spice"
+        try:
+            text = source.read_text()
+        except OSError as error:
+            raise SimError(f"cannot read cell netlist {source}: {error.strerror}") from None
+        if cell in patches:
+            text = patch(text, patches[cell], source)
+        (run_dir / source.name).write_text(text)
+    shutil.copy(deck, run_dir / deck.name)
+    return run_dir / deck.name
+
+
+def run(deck_path, timeout=TIMEOUT_S):
+    deck_path = Path(deck_path)
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    env["PDK_ROOT"] = str(kit_root())
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, env=env,
+                                capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SimError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{deck_path}: ngspice timed out after {timeout} s") from None
+    output = result.stdout + result.stderr
+    (deck_path.parent / "ngspice.out").write_text(output)
+    if result.returncode != 0:
+        raise SimError(f"{deck_path}: ngspice exited with {result.returncode}: {first_failure(output) or 'see ngspice.out'}")
+    return output
+
+
+def first_failure(output):
+    for line in output.splitlines():
+        if any(pattern.search(line) for pattern in FAILURES):
+            return line.strip()
+    return None
+
+
+def parse(output, expected, where="ngspice output"):
+    failure = first_failure(output)
+    if failure:
+        raise SimError(f"{where}: ngspice reported: {failure}")
+
+    # Read the block between the markers; every line in it must be a figure
+    lines = output.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip() == BEGIN]
+    if len(starts) != 1:
+        raise SimError(f"{where}: expected one '{BEGIN}' line, found {len(starts)}")
+    try:
+        stop = next(index for index in range(starts[0] + 1, len(lines)) if lines[index].strip() == END)
+    except StopIteration:
+        raise SimError(f"{where}: no '{END}' after '{BEGIN}'") from None
+    values = {}
+    for line in lines[starts[0] + 1:stop]:
+        if not line.strip():
+            continue
+        match = MEASUREMENT.match(line)
+        if not match:
+            raise SimError(f"{where}: unparsed line in the measurements: {line.strip()!r}")
+        name, text = match.group(1).lower(), match.group(2)
+        value = float(text)
+        if not math.isfinite(value):
+            raise SimError(f"{where}: measurement {name} is {text}")
+        if name in values:
+            raise SimError(f"{where}: measurement {name} printed twice")
+        values[name] = value
+
+    missing = [name for name in expected if name not in values]
+    if missing:
+        raise SimError(f"{where}: missing measurements: {', '.join(missing)}")
+    return values
+
+
+def simulate(deck, corner_name, run_dir, expected, cells=(), params=None, patches=None, timeout=TIMEOUT_S):
+    corner = load_corner(corner_name)
+    deck_path = prepare(deck, corner, run_dir, cells, params, patches)
+    output = run(deck_path, timeout)
+    return parse(output, expected, where=str(deck_path))
+
+
+def read_subckt(path, name):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimError(f"cannot read netlist {path}: {error.strerror}") from None
+
+    # Join continuation lines and drop comments
+    logical = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not logical:
+                raise SimError(f"{path}:{number}: continuation with nothing to continue")
+            logical[-1] = (logical[-1][0], logical[-1][1] + " " + stripped[1:])
+        else:
+            logical.append((number, stripped))
+
+    ports, devices, inside, closed = None, [], False, False
+    for number, line in logical:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if inside:
+                raise SimError(f"{path}:{number}: .subckt inside .subckt {name}")
+            if len(words) > 1 and words[1] == name:
+                inside, ports = True, words[2:]
+            continue
+        if not inside:
+            continue
+        if head == ".ends":
+            closed = True
+            break
+        if head.startswith("."):
+            raise SimError(f"{path}:{number}: unexpected {words[0]} in {name}")
+        devices.append(_device(path, number, words))
+    if ports is None:
+        raise SimError(f"{path}: no .subckt {name}")
+    if not closed:
+        raise SimError(f"{path}: .subckt {name} has no .ends")
+    return ports, devices
+
+
+def _device(path, number, words):
+    where = f"{path}:{number}"
+    if words[0][0].upper() != "X":
+        raise SimError(f"{where}: {words[0]} is no subcircuit call; devices are written as kit subcircuits")
+    nodes, params = [], {}
+    for word in words[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            if not key or not value:
+                raise SimError(f"{where}: unreadable parameter {word!r}")
+            params[key.lower()] = value
+        elif params:
+            raise SimError(f"{where}: {word!r} follows the parameters")
+        else:
+            nodes.append(word)
+    if len(nodes) < 2:
+        raise SimError(f"{where}: {words[0]} names no model")
+    model = nodes.pop()
+    values = {}
+    for key, value in params.items():
+        try:
+            values[key] = spice_number(value)
+        except ValueError:
+            raise SimError(f"{where}: {words[0]} {key}={value} is not a number") from None
+    return {"name": words[0], "nodes": nodes, "model": model, "params": values, "line": number}
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    match = re.fullmatch(rf"({NUMBER})(meg|[fpnumkgt])?", text.strip().lower())
+    if not match:
+        raise ValueError(text)
+    return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
+
+
+def load_runs(path):
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            table = tomllib.load(handle)
+    except OSError as error:
+        raise SimError(f"cannot read run table {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SimError(f"{path}: {error}") from None
+    runs = []
+    for entry in table.get("run", []):
+        try:
+            name, deck, corners, expect = entry["name"], entry["deck"], entry["corners"], entry["expect"]
+        except KeyError as error:
+            raise SimError(f"{path}: a run lacks {error}") from None
+        sweep = entry.get("sweep", {})
+        cases = [{}]
+        for key, values in sweep.items():
+            cases = [dict(case, **{key: value}) for case in cases for value in values]
+        patches = {}
+        for item in entry.get("patch", []):
+            patches.setdefault(item["cell"], []).append((item["old"], item["new"]))
+        for corner in corners:
+            for case in cases:
+                runs.append({"name": name, "deck": BENCHES / deck, "corner": corner,
+                             "cells": entry.get("cells", []), "params": dict(entry.get("params", {}), **case),
+                             "swept": case, "patches": patches, "expect": expect})
+    if not runs:
+        raise SimError(f"{path}: no [[run]] entries")
+    return runs
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(description="Run the ngspice decks of a run table and print their figures")
+    parser.add_argument("table")
+    parser.add_argument("names", nargs="*", help="runs to do (default: all)")
+    parser.add_argument("--out", default=str(BUILD / "review"))
+    args = parser.parse_args(argv)
+
+    try:
+        sizing = load_sizing()
+        runs = [run for run in load_runs(args.table) if not args.names or run["name"] in args.names]
+    except SimError as error:
+        print(f"sim: error: {error}")
+        return 1
+    if not runs:
+        print(f"sim: error: no run named {' '.join(args.names)}")
+        return 1
+    failed = 0
+    for index, spec in enumerate(runs):
+        label = " ".join(f"{key}={value:g}" for key, value in spec["swept"].items())
+        run_dir = Path(args.out) / spec["name"] / f"{spec['corner']}-{index}"
+        try:
+            values = simulate(spec["deck"], spec["corner"], run_dir, spec["expect"], spec["cells"],
+                              dict(bench_params(sizing), **spec["params"]), spec["patches"])
+        except SimError as error:
+            print(f"{spec['name']} {spec['corner']} {label}: error: {error}")
+            failed += 1
+            continue
+        figures = " ".join(f"{name}={values[name]:.4g}" for name in spec["expect"])
+        print(f"{spec['name']} {spec['corner']} {label}: {figures}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

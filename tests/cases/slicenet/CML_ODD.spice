@@ -1,0 +1,5 @@
+* CML buffer whose tail has one finger more than the slices give
+.subckt CML_ODD A A_N Y Y_N VBN VBP VDD VSS
+XMT  tail VBN VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=3
+XMA  Y_N  A   tail VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
+.ends

@@ -1,0 +1,9 @@
+# finger counts for the slice netlist tests
+[cell.CML_BUF_1]
+nf = 2
+
+[cell.CML_ODD]
+nf = 2
+
+[cell.CML_GARBLED]
+nf = 2
