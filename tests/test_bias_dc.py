@@ -1,0 +1,109 @@
+# CML_BIAS DC test
+import pytest
+
+from swingport import bias_dc, sim
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return sim.load_sizing()
+
+
+def figures(sizing, j_high=None, j_low=None, swing_high=None, swing_low=None):
+    """Measurements of a buffer at J and dV in both states, with chosen departures."""
+    wf, nf = sizing["wf_um"], sizing["nf"]["CML_BUF_1"]
+    vdd = 1.2
+
+    def current(j):
+        return (j if j is not None else sizing["j_ma_per_um"]) * nf * wf * 1e-3
+
+    high_swing = swing_high if swing_high is not None else sizing["dv_v"]
+    low_swing = swing_low if swing_low is not None else sizing["dv_v"]
+    return {
+        "itail_1": current(j_high), "ignd_1": current(j_high),
+        "itail_0": current(j_low), "ignd_0": current(j_low),
+        "vy_1": vdd, "vyn_1": vdd - high_swing,
+        "vy_0": vdd - low_swing, "vyn_0": vdd,
+        "ireplica": sim.reference_current(sizing),
+        "vbn": 0.75, "vbp": 0.37, "vref": vdd - sizing["dv_v"], "vsupply": vdd,
+    }
+
+
+def j_at(sizing, percent):
+    return sizing["j_ma_per_um"] * (1 + percent / 100)
+
+
+def test_nominal_passes(sizing):
+    rows, failures = bias_dc.evaluate(figures(sizing), sizing)
+    assert failures == []
+    assert [row["state"] for row in rows] == ["A high", "A low"]
+
+
+@pytest.mark.parametrize("state", ["high", "low"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_j_just_past_tolerance_fails(sizing, state, sign):
+    tolerance = sizing["j_tolerance_pct"]
+    inside = {f"j_{state}": j_at(sizing, sign * (tolerance - 0.05))}
+    outside = {f"j_{state}": j_at(sizing, sign * (tolerance + 0.05))}
+    print(f"J {sign * (tolerance + 0.05):+.2f}% with A {state} must fail")
+    assert bias_dc.evaluate(figures(sizing, **inside), sizing)[1] == []
+    failures = bias_dc.evaluate(figures(sizing, **outside), sizing)[1]
+    assert len(failures) == 1
+    assert failures[0].startswith(f"A {state}: J ")
+
+
+@pytest.mark.parametrize("state", ["high", "low"])
+def test_swing_just_outside_band_fails(sizing, state):
+    low, high = sizing["swing_min_v"], sizing["swing_max_v"]
+    for swing, verdict in ((low + 0.001, None), (low - 0.001, "below"), (high - 0.001, None), (high + 0.001, "above")):
+        failures = bias_dc.evaluate(figures(sizing, **{f"swing_{state}": swing}), sizing)[1]
+        print(f"A {state}, swing {swing:.3f} V: {failures or 'pass'}")
+        if verdict is None:
+            assert failures == []
+        else:
+            assert len(failures) == 1 and verdict in failures[0] and failures[0].startswith(f"A {state}")
+
+
+def test_outputs_exchanged_fail(sizing):
+    print("Y and Y_N exchanged give a negative swing, which must fail")
+    values = figures(sizing)
+    values["vy_1"], values["vyn_1"] = values["vyn_1"], values["vy_1"]
+    failures = bias_dc.evaluate(values, sizing)[1]
+    assert any("A high: swing -0.400 V is below" in failure for failure in failures)
+
+
+@pytest.mark.parametrize("state", ["1", "0"])
+def test_tail_current_off_by_two_fails(sizing, state):
+    print(f"a tail current read twice as large as its ground current must fail (state {state})")
+    values = figures(sizing)
+    values[f"itail_{state}"] *= 2
+    failures = bias_dc.evaluate(values, sizing)[1]
+    assert any("disagrees with the" in failure for failure in failures)
+
+
+def test_replica_off_by_two_fails(sizing):
+    values = figures(sizing)
+    values["ireplica"] /= 2
+    failures = bias_dc.evaluate(values, sizing)[1]
+    assert failures == [f"replica carries 25.00 uA, not IREF 50.00 uA within {sizing['j_tolerance_pct']:g}%"]
+
+
+def test_missing_measurement_fails(sizing):
+    values = figures(sizing)
+    del values["ignd_0"]
+    with pytest.raises(sim.SimError, match="missing measurements: ignd_0"):
+        bias_dc.evaluate(values, sizing)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_bias_drives_buffer_at_j_and_dv(sizing, corner):
+    print(f"CML_BIAS with CML_BUF_1 at {corner}")
+    values = bias_dc.measure(corner, sizing, sim.BUILD / "test" / "bias_dc")
+    rows, failures = bias_dc.evaluate(values, sizing)
+    bias_dc.report(corner, values, rows, failures, sizing)
+    assert failures == []
+
+    # The replica, read by the same device probe, carries IREF
+    assert values["ireplica"] == pytest.approx(sim.reference_current(sizing), rel=0.05)
+    for row in rows:
+        assert row["itail"] == pytest.approx(values["ireplica"], rel=0.05)
