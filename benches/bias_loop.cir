@@ -1,7 +1,4 @@
 * CML_BIAS loop gain testbench
-.include corner.inc
-.include CML_BIAS.spice
-.include CML_BUF_1.spice
 
 VDD vdd 0 {vdd}
 IREF vdd iref {iref}

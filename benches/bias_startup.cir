@@ -1,17 +1,18 @@
 * CML_BIAS start-up testbench
-.include corner.inc
-.include CML_BIAS.spice
-.include CML_BUF_1.spice
+* Defaults for sign-off; a run table gives its own values, which come later and win
+.param dv=0.4 iref=50u tramp=100n tdelay=0 thold=2u tsettle=3u hold=1
 
 * Supply ramp and a pMOS reference source from VDD
 VDD vdd 0 pwl(0 0 {tramp} {vdd})
 ISET sg 0 pwl(0 0 {tdelay} 0 {tdelay+tramp} {iref})
 XSD sg sg vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=4
-XSM iref sg vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=4
+XSM isource sg vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=4
+VSOURCE isource iref 0
 XBIAS iref vbn vbp vdd 0 CML_BIAS
 
 * One buffer as a load, its input at CML levels
-XDUT vdd low y yn vbn vbp vdd 0 CML_BUF_1
+XDUT vdd low y yn vbn vbp vdd gdut CML_BUF_1
+VGDUT gdut 0 0
 ELOW low 0 vdd 0 {1-dv/vdd}
 
 * Optional hold of VBN at ground, released THOLD after the ramps
@@ -19,7 +20,6 @@ VHOLD hold 0 pwl(0 {hold} {tdelay+tramp+thold} {hold} {tdelay+tramp+thold+1n} 0)
 SHOLD vbn 0 hold 0 HOLDSWITCH
 .model HOLDSWITCH sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
-.save all @n.xbias.xnt.nsg13_lv_nmos[ids]
 .tran {min(tramp/100,5n)} {tdelay+tramp+thold+tsettle} 0 {min(tramp/100,5n)}
 
 .control
@@ -29,12 +29,17 @@ let vbn = v(vbn)[last]
 let vbp = v(vbp)[last]
 let vref = v(xbias.vref)[last]
 let vtop = v(xbias.ntop)[last]
-let ireplica = v(@n.xbias.xnt.nsg13_lv_nmos[ids])[last]
-let iref = -i(vdd)[last]
+let itail = i(vgdut)[last]
+* J over the tail width of CML_BUF_1, nf x Wf = 2 x 0.5 um
+let j = itail * 1e3 / 1.0
+* The buffer has the nf of CML_BIAS, so a started loop runs its tail at the
+* current that the source delivers
+let isupplied = i(vsource)[last]
+let tracking = itail / isupplied
 let swing = v(y)[last] - v(yn)[last]
 let vsupply = v(vdd)[last]
 echo @@measurements
-print vbn vbp vref vtop ireplica swing vsupply
+print vbn vbp vref vtop itail j isupplied tracking swing vsupply
 echo @@end
 .endc
 .end

@@ -1,5 +1,4 @@
 * Start-up of the planned VBN loop
-.include corner.inc
 
 * VBN half of the planned CML_BIAS: the replica is fed with IREF at its top,
 * the reference is a tail at VBN through rppd, and VOS stands for the

@@ -23,6 +23,7 @@ XNA2 VBN VREF ns VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1
 XNA3 na na VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 m=4
 XNA4 VBN na VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 m=4
 XNA5 ns IREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 m=1
+* Gate capacitance on VBN makes the VBN net the dominant pole
 XNC VSS VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 m=6
 
 * VBP replica, tallest stack under one load
@@ -41,5 +42,6 @@ XPA6 pc pb VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
 XPA7 pc pc VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1
 XPA8 VBP pc VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1
 XPA9 ps IREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 m=1
+* Gate capacitance on VBP, referred to VDD as the loads are
 XPC VDD VBP VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 m=8
 .ends CML_BIAS

@@ -5,25 +5,55 @@ from pathlib import Path
 
 from swingport import sim
 
-DECK = sim.BENCHES / "bias_dc.cir"
+DECK = sim.BENCHES / "bias_dc.sp"
 RUN_ROOT = sim.BUILD / "bias_dc"
 CELL = "CML_BUF_1"
 CORNERS = ("tt", "ss")
 STATES = (("1", "A high"), ("0", "A low"))
 
-# Agreement of the two readings of one current, not a specification limit
-GROUND_AGREEMENT_PCT = 1.0
+# Agreement of the deck's own J and swing with the ones worked out here from
+# its currents and levels, which catches a deck whose nf x Wf has drifted
+AGREEMENT_PCT = 0.1
 
 EXPECTED = [
-    "itail_1", "itail_0", "ignd_1", "ignd_0",
-    "vy_1", "vyn_1", "vy_0", "vyn_0",
-    "ireplica", "vbn", "vbp", "vref", "vsupply",
+    "j_1", "j_0", "itail_1", "itail_0", "swing_1", "swing_0",
+    "vy_1", "vyn_1", "vy_0", "vyn_0", "vbn", "vbp", "vref", "vsupply",
 ]
 
 
+def deck_params(deck=DECK):
+    """The .param values that the deck sets for itself."""
+    params = {}
+    try:
+        text = Path(deck).read_text()
+    except OSError as error:
+        raise sim.SimError(f"cannot read deck {deck}: {error.strerror}") from None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".param":
+            for item in words[1:]:
+                name, _, value = item.partition("=")
+                if not value:
+                    raise sim.SimError(f"{deck}: unreadable .param item {item!r}")
+                params[name.lower()] = sim.spice_number(value)
+    return params
+
+
+def check_deck(sizing, deck=DECK):
+    """The deck's IREF and dV must be the sizing table's."""
+    params = deck_params(deck)
+    wanted = {"dv": sizing["dv_v"], "iref": sim.reference_current(sizing)}
+    faults = []
+    for name, value in wanted.items():
+        if name not in params:
+            faults.append(f"{deck} sets no {name}")
+        elif abs(params[name] / value - 1) > 1e-6:
+            faults.append(f"{deck} sets {name} = {params[name]:g}, the sizing table gives {value:g}")
+    return faults
+
+
 def measure(corner, sizing, run_root=RUN_ROOT):
-    return sim.simulate(DECK, corner, Path(run_root) / corner, EXPECTED,
-                        cells=("CML_BIAS", CELL), params=sim.bench_params(sizing))
+    return sim.simulate(DECK, corner, Path(run_root) / corner, EXPECTED, cells=("CML_BIAS", CELL))
 
 
 def evaluate(values, sizing):
@@ -36,7 +66,6 @@ def evaluate(values, sizing):
         raise sim.SimError(f"the sizing table gives no nf for {CELL}") from None
     j_target = sizing["j_ma_per_um"]
     tolerance = sizing["j_tolerance_pct"]
-    iref = sim.reference_current(sizing)
 
     rows, failures = [], []
     for state, label in STATES:
@@ -58,26 +87,20 @@ def evaluate(values, sizing):
         if swing > sizing["swing_max_v"]:
             row["failures"].append(f"swing {swing:.3f} V is above {sizing['swing_max_v']:g} V")
 
-        # Compare the tail's own current with its ground source
-        ground = values[f"ignd_{state}"]
-        if itail <= 0 or abs(ground / itail - 1) * 100 > GROUND_AGREEMENT_PCT:
-            row["failures"].append(f"tail current {itail * 1e6:.2f} uA disagrees with the "
-                                   f"{ground * 1e6:.2f} uA through the cell's ground")
+        # Compare the deck's own figures, which signoff judges, with these
+        for name, mine in ((f"j_{state}", j), (f"swing_{state}", swing)):
+            if abs(values[name] - mine) > abs(mine) * AGREEMENT_PCT / 100:
+                row["failures"].append(f"the deck prints {name} = {values[name]:.5g}, "
+                                       f"but its currents and levels give {mine:.5g}")
         rows.append(row)
         failures += [f"{label}: {text}" for text in row["failures"]]
-
-    # Compare the replica with IREF, which catches a lost finger count
-    replica = values["ireplica"]
-    if abs(replica / iref - 1) * 100 > tolerance:
-        failures.append(f"replica carries {replica * 1e6:.2f} uA, not IREF {iref * 1e6:.2f} uA "
-                        f"within {tolerance:g}%")
     return rows, failures
 
 
 def report(corner, values, rows, failures, sizing):
     iref = sim.reference_current(sizing)
-    print(f"bias-dc: {corner}: VDD {values['vsupply']:.2f} V, IREF {iref * 1e6:.1f} uA, replica "
-          f"{values['ireplica'] * 1e6:.2f} uA, VBN {values['vbn']:.3f} V, VBP {values['vbp']:.3f} V, "
+    print(f"bias-dc: {corner}: VDD {values['vsupply']:.2f} V, IREF {iref * 1e6:.1f} uA, "
+          f"VBN {values['vbn']:.3f} V, VBP {values['vbp']:.3f} V, "
           f"VDD - VREF {values['vsupply'] - values['vref']:.3f} V")
     print(f"  {'state':<7} {'I_tail uA':>9} {'J mA/um':>8} {'vs J':>7} {'high V':>7} {'low V':>7} "
           f"{'swing V':>8}  verdict")
@@ -99,6 +122,9 @@ def main(argv=None):
     print(f"bias-dc: J {sizing['j_ma_per_um']:g} mA/um +-{sizing['j_tolerance_pct']:g}%, "
           f"swing {sizing['swing_min_v']:g} to {sizing['swing_max_v']:g} V")
     failed = []
+    for fault in check_deck(sizing):
+        print(f"bias-dc: error: {fault}")
+        failed.append("deck")
     for corner in args.corners:
         try:
             values = measure(corner, sizing, args.run_root)

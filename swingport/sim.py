@@ -109,7 +109,7 @@ def bench_params(sizing):
     return {"dv": sizing["dv_v"], "iref": reference_current(sizing)}
 
 
-def corner_include(corner, params):
+def corner_include(corner):
     lines = [
         f"* corner {corner.name}",
         f".lib cornerMOSlv.lib {corner.mos}",
@@ -118,7 +118,6 @@ def corner_include(corner, params):
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
     ]
-    lines += [f".param {key}={value:.6g}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -159,9 +158,9 @@ def prepare(deck, corner, run_dir, cells=(), params=None, patches=None):
         raise SimError(f"cannot read {init}: {error.strerror}") from None
     (run_dir / ".spiceinit").write_text(text + "\nset num_threads=1\n")
 
-    # Write the corner and copy the deck and its cells
-    (run_dir / "corner.inc").write_text(corner_include(corner, params or {}))
+    # Copy the cells beside the deck
     patches = patches or {}
+    includes = []
     for cell in cells:
         source = CELLS / f"{cell}.spice"
         try:
@@ -171,7 +170,20 @@ def prepare(deck, corner, run_dir, cells=(), params=None, patches=None):
         if cell in patches:
             text = patch(text, patches[cell], source)
         (run_dir / source.name).write_text(text)
-    shutil.copy(deck, run_dir / deck.name)
+        includes.append(f".include {source.name}")
+
+    # Put the corner and the cells under the title line, as signoff does, so
+    # that one deck serves both. The run's parameters go last, because ngspice
+    # takes the last value given, and so override the deck's own defaults.
+    lines = deck.read_text().splitlines()
+    if not lines or lines[0].startswith("."):
+        raise SimError(f"{deck}: the first line must be the deck's title")
+    header = corner_include(corner).splitlines() + includes
+    body = lines[1:]
+    if body and body[-1].strip().lower() == ".end":
+        body = body[:-1]
+    trailer = [f".param {key}={value:.6g}" for key, value in (params or {}).items()] + [".end"]
+    (run_dir / deck.name).write_text("\n".join(lines[:1] + header + body + trailer) + "\n")
     return run_dir / deck.name
 
 

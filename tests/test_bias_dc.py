@@ -14,17 +14,17 @@ def figures(sizing, j_high=None, j_low=None, swing_high=None, swing_low=None):
     wf, nf = sizing["wf_um"], sizing["nf"]["CML_BUF_1"]
     vdd = 1.2
 
-    def current(j):
-        return (j if j is not None else sizing["j_ma_per_um"]) * nf * wf * 1e-3
+    def j_of(j):
+        return j if j is not None else sizing["j_ma_per_um"]
 
     high_swing = swing_high if swing_high is not None else sizing["dv_v"]
     low_swing = swing_low if swing_low is not None else sizing["dv_v"]
     return {
-        "itail_1": current(j_high), "ignd_1": current(j_high),
-        "itail_0": current(j_low), "ignd_0": current(j_low),
+        "j_1": j_of(j_high), "itail_1": j_of(j_high) * nf * wf * 1e-3,
+        "j_0": j_of(j_low), "itail_0": j_of(j_low) * nf * wf * 1e-3,
+        "swing_1": high_swing, "swing_0": low_swing,
         "vy_1": vdd, "vyn_1": vdd - high_swing,
         "vy_0": vdd - low_swing, "vyn_0": vdd,
-        "ireplica": sim.reference_current(sizing),
         "vbn": 0.75, "vbp": 0.37, "vref": vdd - sizing["dv_v"], "vsupply": vdd,
     }
 
@@ -74,24 +74,46 @@ def test_outputs_exchanged_fail(sizing):
 
 @pytest.mark.parametrize("state", ["1", "0"])
 def test_tail_current_off_by_two_fails(sizing, state):
-    print(f"a tail current read twice as large as its ground current must fail (state {state})")
+    print(f"a deck J twice the one its tail current gives must fail (state {state})")
     values = figures(sizing)
-    values[f"itail_{state}"] *= 2
+    values[f"j_{state}"] *= 2
     failures = bias_dc.evaluate(values, sizing)[1]
-    assert any("disagrees with the" in failure for failure in failures)
+    assert len(failures) == 1 and f"the deck prints j_{state}" in failures[0]
 
 
-def test_replica_off_by_two_fails(sizing):
+@pytest.mark.parametrize("state", ["1", "0"])
+def test_deck_swing_disagreeing_fails(sizing, state):
+    print(f"a deck swing that its levels do not give must fail (state {state})")
     values = figures(sizing)
-    values["ireplica"] /= 2
+    values[f"swing_{state}"] += 0.01
     failures = bias_dc.evaluate(values, sizing)[1]
-    assert failures == [f"replica carries 25.00 uA, not IREF 50.00 uA within {sizing['j_tolerance_pct']:g}%"]
+    assert len(failures) == 1 and f"the deck prints swing_{state}" in failures[0]
+
+
+def test_deck_follows_sizing_table(sizing):
+    print("the deck's IREF and dV must be the sizing table's")
+    assert bias_dc.check_deck(sizing) == []
+
+
+def test_deck_with_other_iref_fails(sizing, tmp_path):
+    print("a deck whose IREF differs from nf x Wf x J must fail")
+    deck = tmp_path / "bias_dc.sp"
+    deck.write_text(bias_dc.DECK.read_text().replace(".param dv=0.4 iref=50u", ".param dv=0.4 iref=25u"))
+    faults = bias_dc.check_deck(sizing, deck)
+    assert len(faults) == 1 and "iref" in faults[0]
+
+
+def test_deck_without_dv_fails(sizing, tmp_path):
+    print("a deck that sets no dV must fail")
+    deck = tmp_path / "bias_dc.sp"
+    deck.write_text(bias_dc.DECK.read_text().replace(".param dv=0.4 iref=50u", ".param iref=50u"))
+    assert bias_dc.check_deck(sizing, deck) == [f"{deck} sets no dv"]
 
 
 def test_missing_measurement_fails(sizing):
     values = figures(sizing)
-    del values["ignd_0"]
-    with pytest.raises(sim.SimError, match="missing measurements: ignd_0"):
+    del values["itail_0"]
+    with pytest.raises(sim.SimError, match="missing measurements: itail_0"):
         bias_dc.evaluate(values, sizing)
 
 
@@ -103,7 +125,7 @@ def test_bias_drives_buffer_at_j_and_dv(sizing, corner):
     bias_dc.report(corner, values, rows, failures, sizing)
     assert failures == []
 
-    # The replica, read by the same device probe, carries IREF
-    assert values["ireplica"] == pytest.approx(sim.reference_current(sizing), rel=0.05)
+    # Compare with the hand figure: the buffer has the bias's nf, so its tail carries IREF
     for row in rows:
-        assert row["itail"] == pytest.approx(values["ireplica"], rel=0.05)
+        assert row["itail"] == pytest.approx(sim.reference_current(sizing), rel=0.05)
+        assert row["high"] == pytest.approx(values["vsupply"], abs=0.01)

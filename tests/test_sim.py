@@ -98,7 +98,7 @@ def test_failing_deck_fails(ngspice):
 
 def test_timeout_fails(ngspice):
     print("a run past its time-out must fail")
-    deck = sim.prepare(sim.BENCHES / "bias_dc.cir", sim.load_corner("tt"), RUNS / "timeout",
+    deck = sim.prepare(sim.BENCHES / "bias_dc.sp", sim.load_corner("tt"), RUNS / "timeout",
                        cells=("CML_BIAS", "CML_BUF_1"), params={"dv": 0.4, "iref": 50e-6})
     with pytest.raises(sim.SimError, match="timed out after 0.01 s"):
         sim.run(deck, timeout=0.01)
@@ -106,13 +106,13 @@ def test_timeout_fails(ngspice):
 
 def test_missing_cell_netlist_fails():
     with pytest.raises(sim.SimError, match="cannot read cell netlist"):
-        sim.prepare(sim.BENCHES / "bias_dc.cir", sim.load_corner("tt"), RUNS / "missing", cells=("CML_NONE",))
+        sim.prepare(sim.BENCHES / "bias_dc.sp", sim.load_corner("tt"), RUNS / "missing", cells=("CML_NONE",))
 
 
 def test_run_table(tmp_path):
     print("a run table expands its sweeps and patches")
     table = tmp_path / "runs.toml"
-    table.write_text('[[run]]\nname = "one"\ndeck = "bias_dc.cir"\ncorners = ["tt", "ss"]\nexpect = ["vbn"]\n'
+    table.write_text('[[run]]\nname = "one"\ndeck = "bias_dc.sp"\ncorners = ["tt", "ss"]\nexpect = ["vbn"]\n'
                      '[run.sweep]\na = [1, 2]\nb = [3]\n'
                      '[[run.patch]]\ncell = "CML_BIAS"\nold = "x"\nnew = "y"\n')
     runs = sim.load_runs(table)
@@ -123,3 +123,19 @@ def test_run_table(tmp_path):
     empty.write_text("")
     with pytest.raises(sim.SimError, match="no \\[\\[run\\]\\] entries"):
         sim.load_runs(empty)
+
+
+def test_deck_defaults_and_run_parameters(ngspice):
+    print("the deck's own .param holds, and a run's parameter overrides it")
+    deck = sim.prepare(CASES / "param_order.cir", sim.load_corner("tt"), RUNS / "default")
+    assert sim.parse(sim.run(deck), ["va"])["va"] == pytest.approx(0.3)
+    deck = sim.prepare(CASES / "param_order.cir", sim.load_corner("tt"), RUNS / "override", params={"level": 0.7})
+    assert sim.parse(sim.run(deck), ["va"])["va"] == pytest.approx(0.7)
+
+
+def test_deck_without_title_fails(tmp_path):
+    print("a deck whose first line is a statement must fail")
+    deck = tmp_path / "untitled.cir"
+    deck.write_text(".param level=0.3\nVA a 0 {level}\n.end\n")
+    with pytest.raises(sim.SimError, match="title"):
+        sim.prepare(deck, sim.load_corner("tt"), RUNS / "untitled")

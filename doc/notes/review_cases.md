@@ -28,15 +28,15 @@ Case 1 concerns CML_MUX2, which is not built yet. It was not simulated.
 
 Deck startup_planned.cir holds the VBN half of the planned bias: the replica fed with IREF at its top, a tail at VBN through rppd as the reference, and a source VOS of 5 mV of either sign in series with the amplifier's input. It runs three amplifiers side by side (a five-transistor amplifier with its tail at VBN, the same with its tail from a copy of IREF, and an amplifier whose output stage reaches ground), all fed from pMOS current sources on VDD. Deck bias_startup.cir runs the built CML_BIAS with the same source and VOS, and a buffer as load. Both ramp VDD over 100 ns and 10 us at tt. The runs are repeated with VBN held at ground for 2 us after the ramp and then released, and for the built cell also with IREF starting 5 us after VDD.
 
-| Circuit | VOS | VBN at the end | Replica current |
+| Circuit | VOS | VBN at the end | Replica current (planned) or buffer tail current (built) |
 |---|---|---|---|
 | planned, amplifier reaching ground | +5 mV | 0.746 V | 47.4 uA |
 | planned, amplifier reaching ground | -5 mV | 0.259 V in all four runs | 17 nA |
 | planned, five-transistor amplifier, either tail | either sign | 0.745 to 0.748 V | 47.1 to 47.9 uA |
-| built CML_BIAS, 16 runs | +5 mV | 0.748 V | 48.0 uA |
-| built CML_BIAS, 16 runs | -5 mV | 0.743 V | 46.8 uA |
+| built CML_BIAS, 16 runs | +5 mV | 0.748 V | 47.9 to 48.1 uA |
+| built CML_BIAS, 16 runs | -5 mV | 0.743 V | 46.7 to 46.9 uA |
 
-The pMOS source delivers about 47.4 uA, so 47 to 48 uA is the started state. The planned loop does have a stable off state once its amplifier can pull VBN to ground, as a full output stage does. The five-transistor amplifier escapes only because its output cannot fall below its tail node, which sits at about 0.6 V when both inputs are at VDD.
+The pMOS source delivers about 47.3 uA at tt (isupplied in bias_startup.cir, a 0 V source in series with the IREF pin), so 47 to 48 uA is the started state. The built cell's runs read the buffer's tail through a 0 V source in its ground, because signoff's extracted netlist has no device names to probe. The planned loop does have a stable off state once its amplifier can pull VBN to ground, as a full output stage does. The five-transistor amplifier escapes only because its output cannot fall below its tail node, which sits at about 0.6 V when both inputs are at VDD.
 
 Verdict: fixed. The built reference is a copy of IREF and no longer depends on VBN. With VBN at ground the replica's top sits at VDD and VREF at VDD minus dV, so the amplifier sees 0.4 V of drive against a few mV of offset. No start-up device is needed.
 
