@@ -11,7 +11,7 @@ export PDK ?= ihp-sg13g2
 
 CELLS := CML_BIAS CML_BUF_1 CML_BUF_2
 
-.PHONY: all setup library lef views test pytest signoff clean
+.PHONY: all setup library lef views layout-scan test pytest signoff clean
 all: library
 
 # Create the two Python environments
@@ -36,6 +36,10 @@ lef: $(foreach cell,$(CELLS),build/lef/$(cell).lef)
 
 build/lef/%.lef: build/gds/%.gds cells/%.spice swingport/lef.py | setup
 	$(PYTHON) -m swingport.lef $< $* $@
+
+# Scan every layout and committed abstract for the row and pin conventions
+layout-scan: $(foreach cell,$(CELLS),build/gds/$(cell).gds) | setup
+	$(PYTHON) -m swingport.layoutscan $^ $(foreach cell,$(CELLS),lef/$(cell).lef)
 
 # Copy the rebuilt abstracts over the committed ones
 views: lef

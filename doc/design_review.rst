@@ -36,7 +36,7 @@ This table follows each finding of the plan's design review to the fix that swin
      - high
      - lclayout 0.0.18 crashes with KLayout 0.30, finds no placement for 16 separate fingers within 300 s, and its contacted gate pitch exceeds the site.
      - lclayout runs in its own environment with KLayout 0.29 on one unit slice per cell, under a time limit, with stored placements; klayout.db arrays Nf slices and puts the pins on the 0.24 um tracks.
-     - ``make`` runs lclayout on every slice and prints each run time; ``tests/test_slice.py``; the LEF scan of pin tracks in ``tests/test_layoutscan.py``. Pending: the GDS half of ``mission:bench:layout_scan``.
+     - ``make`` runs lclayout on every slice and prints each run time; ``tests/test_slice.py``; the scan of every layout and committed LEF for height, sites, bias tracks and pin pairs (``make layout-scan``, ``tests/test_layoutscan.py``).
    * - DR6
      - high
      - Liberty thresholds at 87.5% of VDD do not match signoff's reading of thresholds as shares of each pin's levels.

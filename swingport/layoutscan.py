@@ -1,4 +1,4 @@
-# Row and pin convention scan of LEF abstracts
+# Row and pin convention scan of LEF abstracts and GDS layouts
 import argparse
 import re
 import sys
@@ -142,17 +142,92 @@ def scan_macro(macro):
     return faults
 
 
+def read_gds(path, cell_name):
+    """The macro form of a finished layout, with the whole Metal2 piece of each bias pin."""
+    import klayout.db as db
+    from swingport import template
+
+    path = Path(path)
+    if not path.is_file():
+        raise ScanError(f"cannot read {path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ScanError(f"cannot read {path}: {str(error).splitlines()[0]}") from None
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise ScanError(f"{path}: no cell {cell_name}")
+    um = layout.dbu
+
+    # Read the size from the boundary
+    boundary = db.Region(cell.begin_shapes_rec(template.layer(layout, "Boundary")))
+    if boundary.count() != 1 or not boundary.is_box():
+        raise ScanError(f"{path}: {cell_name} needs exactly one boundary box on 189/4")
+    box = boundary.bbox()
+    macro = {"name": cell_name, "size": (box.width() * um, box.height() * um), "site": "CoreSite",
+             "pins": {}, "obs": [], "bias_pieces": {}, "rail_vias": {}}
+
+    # Collect each labelled pin shape, and the Metal2 piece under each bias label
+    metal2 = db.Region(cell.begin_shapes_rec(template.layer(layout, "Metal2"))).merged()
+    via1 = db.Region(cell.begin_shapes_rec(template.layer(layout, "Via1")))
+    rails = db.Region()
+    for bottom, top in ((-0.22, 0.22), (3.56, 4.00)):
+        rails.insert(db.Box(box.left, round(bottom / um), box.right, round(top / um)))
+    for layer_name in ("Metal1", "Metal2", "Metal3"):
+        shapes = db.Region(cell.begin_shapes_rec(template.layer(layout, layer_name + ".pin"))).merged()
+        iterator = cell.begin_shapes_rec(template.layer(layout, layer_name + ".text"))
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if shape.is_text():
+                text = shape.text.transformed(iterator.trans())
+                point = text.trans.disp
+                probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+                pin = macro["pins"].setdefault(text.string, {"name": text.string, "direction": None,
+                                                             "use": None, "rects": []})
+                for piece in shapes.interacting(probe).each():
+                    b = piece.bbox()
+                    pin["rects"].append((layer_name, b.left * um, b.bottom * um, b.right * um, b.top * um))
+                if layer_name == "Metal2" and text.string in BIAS_TRACKS:
+                    piece = metal2.interacting(probe)
+                    macro["bias_pieces"][text.string] = piece.bbox()
+                    macro["rail_vias"][text.string] = (via1 & piece & rails).count()
+            iterator.next()
+    for name, pin in macro["pins"].items():
+        if not pin["rects"]:
+            raise ScanError(f"{path}: label {name} sits on no pin shape")
+    return macro, um
+
+
+def scan_gds(path, cell_name):
+    macro, um = read_gds(path, cell_name)
+    faults = scan_macro(macro)
+
+    # Keep the whole bias track inside the edges and off the rails
+    height = macro["size"][1]
+    for bias, piece in macro["bias_pieces"].items():
+        if piece.bottom * um < BIAS_END_MARGIN_UM - TOLERANCE_UM or piece.top * um > height - BIAS_END_MARGIN_UM + TOLERANCE_UM:
+            faults.append(f"{cell_name}: the {bias} track's Metal2 reaches within {BIAS_END_MARGIN_UM} um "
+                          f"of the cell's top or bottom edge")
+        if macro["rail_vias"][bias]:
+            faults.append(f"{cell_name}: the {bias} track's Metal2 has a Via1 on a rail")
+    return faults
+
+
 def scan(paths):
     faults = []
     for path in paths:
-        for macro in parse(path).values():
-            faults.extend(scan_macro(macro))
+        if Path(path).suffix == ".gds":
+            faults.extend(scan_gds(path, Path(path).stem))
+        else:
+            for macro in parse(path).values():
+                faults.extend(scan_macro(macro))
     return faults
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Scan LEF abstracts for the row and pin conventions")
-    parser.add_argument("lef", nargs="+")
+    parser = argparse.ArgumentParser(description="Scan LEF abstracts and GDS layouts (named CELL.gds) for the row and pin conventions")
+    parser.add_argument("lef", nargs="+", metavar="FILE")
     args = parser.parse_args(argv)
     try:
         faults = scan(args.lef)

@@ -108,3 +108,93 @@ def test_command_line_exit_codes(tmp_path, capsys):
     assert layoutscan.main([str(CASE)]) == 0
     assert layoutscan.main([str(variant(tmp_path, "SITE CoreSite", "SITE OtherSite"))]) == 1
     assert layoutscan.main([str(tmp_path / "none.lef")]) == 2
+
+
+def gds_case(tmp_path, vbn=(0.14, 0.2, 0.34, 3.58), extra=(), width=2.88, name="CML_CASE"):
+    import klayout.db as db
+    from swingport import template
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    template.draw(layout, cell, width)
+    template.pin(layout, cell, "Metal2", vbn, "VBN")
+    template.pin(layout, cell, "Metal2", (0.62, 0.2, 0.82, 3.58), "VBP")
+    template.pin(layout, cell, "Metal2", (1.1, 0.8, 1.3, 2.9), "A")
+    template.pin(layout, cell, "Metal2", (1.58, 0.8, 1.78, 2.9), "A_N")
+    for layer_name, box_um in extra:
+        cell.shapes(template.layer(layout, layer_name)).insert(template.box(layout, *box_um))
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_gds_case_passes(tmp_path):
+    print("a layout that follows the conventions must pass")
+    assert layoutscan.scan([gds_case(tmp_path)]) == []
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_built_layouts(cell):
+    print(f"scanning build/gds/{cell}.gds")
+    assert layoutscan.scan([ROOT / "build" / "gds" / f"{cell}.gds"]) == []
+
+
+def test_gds_bias_track_on_rail_fails(tmp_path):
+    print("a VBN track run into the VDD rail through a Via1 must fail")
+    path = gds_case(tmp_path, extra=(("Metal2", (0.14, 3.58, 0.34, 3.875)), ("Via1", (0.145, 3.685, 0.335, 3.875))))
+    faults = layoutscan.scan([path])
+    assert any("VBN track's Metal2 has a Via1 on a rail" in fault for fault in faults), faults
+    assert any("VBN track's Metal2 reaches within" in fault for fault in faults), faults
+
+
+def test_gds_bias_track_end_just_past_limit_fails(tmp_path):
+    print("a VBN track whose Metal2 ends 0.104 um from the bottom edge must fail, 0.105 um must pass")
+    assert layoutscan.scan([gds_case(tmp_path, extra=(("Metal2", (0.14, 0.105, 0.34, 0.2)),))]) == []
+    faults = layoutscan.scan([gds_case(tmp_path, extra=(("Metal2", (0.14, 0.104, 0.34, 0.2)),))])
+    assert any("VBN track's Metal2 reaches within" in fault for fault in faults), faults
+
+
+def test_gds_bias_pin_off_track_fails(tmp_path):
+    print("a VBN pin 1 nm off its track must fail")
+    faults = layoutscan.scan([gds_case(tmp_path, vbn=(0.141, 0.2, 0.341, 3.58))])
+    assert any("VBN is not a Metal2 pin on track 0" in fault for fault in faults), faults
+
+
+def test_gds_width_off_site_fails(tmp_path):
+    print("a boundary that is not a whole number of sites must fail")
+    import klayout.db as db
+    from swingport import template
+    path = gds_case(tmp_path)
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell("CML_CASE")
+    boundary = template.layer(layout, "Boundary")
+    cell.shapes(boundary).clear()
+    cell.shapes(boundary).insert(template.box(layout, 0, 0, 2.885, 3.78))
+    layout.write(str(path))
+    faults = layoutscan.scan([path])
+    assert any("whole number" in fault for fault in faults), faults
+
+
+def test_gds_missing_cell_fails(tmp_path):
+    print("a layout without the cell its file names must fail")
+    path = gds_case(tmp_path, name="CML_OTHER")
+    renamed = tmp_path / "CML_CASE.gds"
+    path.rename(renamed)
+    with pytest.raises(layoutscan.ScanError, match="no cell CML_CASE"):
+        layoutscan.scan([renamed])
+
+
+def test_gds_garbled_file_fails(tmp_path):
+    print("a garbled layout file must fail")
+    path = tmp_path / "CML_CASE.gds"
+    path.write_bytes(b"not a stream file")
+    with pytest.raises(layoutscan.ScanError, match="cannot read"):
+        layoutscan.scan([path])
+
+
+def test_gds_missing_file_fails(tmp_path):
+    print("a missing layout file must fail")
+    with pytest.raises(layoutscan.ScanError, match="cannot read"):
+        layoutscan.scan([tmp_path / "CML_CASE.gds"])
