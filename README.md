@@ -14,7 +14,9 @@ Layouts are generated, never drawn by hand. lclayout places and routes one unit 
 | CML_BUF_1 | Y = A, tail 2 x Wf x J | A, A_N, Y, Y_N, VBN, VBP, VDD, VSS |
 | CML_BUF_2 | Y = A, twice the tail fingers of CML_BUF_1 | A, A_N, Y, Y_N, VBN, VBP, VDD, VSS |
 
-The block sources its reference current into IREF. The other cells of the plan, the routed block, the Liberty and Verilog views and the device study are not built yet. `signoff/pending` lists each of them.
+Each buffer carries a level device, an nMOS with its gate at VDD between the tail and the pair, so that its tail sees the V_DS of the tallest stack, which the bias replicas copy. The block sources IREF = nf x Wf x J = 50 uA into CML_BIAS from VDD. The IREF pin sits at about 0.75 V at tt and 0.81 V at ss with 45 uA flowing (runs of `benches/bias_startup.cir`), so at the slow corner the source must deliver its current with only about 0.27 V across it.
+
+The other cells of the plan, the routed block, the Liberty and Verilog views and the device study are not built yet. `signoff/pending` lists each of them.
 
 ## Getting started
 
@@ -26,6 +28,8 @@ make test     # build, run the project's tests, then the sign-off
 ```
 
 `make` creates two environments. `.venv` holds the project's own code with KLayout 0.30. `.venv-lclayout` holds lclayout 0.0.18 with KLayout 0.29, because lclayout 0.0.18 crashes in notch filling with KLayout 0.30. The finished layouts go to `build/gds/` and the abstracts to `build/lef/`. After a change that moves a cell, run `make views` and commit `lef/`, since the sign-off compares the committed LEF with the rebuilt one.
+
+`make layout-scan` checks every layout and committed LEF for the row height, whole sites, the VBN and VBP tracks and the true and complement pin pairs. `make bias-dc` runs the CML_BIAS DC test on the schematic at tt and ss, and `make review-cases` reruns the simulations behind the design review's second set of cases.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. It prints each stage's wall time.
 
