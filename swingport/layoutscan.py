@@ -4,6 +4,10 @@ import re
 import sys
 from pathlib import Path
 
+import klayout.db as db
+
+from swingport import template
+
 HEIGHT_UM = 3.78
 SITE_UM = 0.48
 TRACK_OFFSET_UM = 0.24
@@ -144,27 +148,11 @@ def scan_macro(macro):
 
 def read_gds(path, cell_name):
     """The macro form of a finished layout, with the whole Metal2 piece of each bias pin."""
-    import klayout.db as db
-    from swingport import template
-
-    path = Path(path)
-    if not path.is_file():
-        raise ScanError(f"cannot read {path}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ScanError(f"cannot read {path}: {str(error).splitlines()[0]}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise ScanError(f"{path}: no cell {cell_name}")
+        layout, cell, box = template.read_cell(path, cell_name)
+    except template.CellError as error:
+        raise ScanError(str(error)) from None
     um = layout.dbu
-
-    # Read the size from the boundary
-    boundary = db.Region(cell.begin_shapes_rec(template.layer(layout, "Boundary")))
-    if boundary.count() != 1 or not boundary.is_box():
-        raise ScanError(f"{path}: {cell_name} needs exactly one boundary box on 189/4")
-    box = boundary.bbox()
     macro = {"name": cell_name, "size": (box.width() * um, box.height() * um), "site": "CoreSite",
              "pins": {}, "obs": [], "bias_pieces": {}, "rail_vias": {}}
 
@@ -176,23 +164,16 @@ def read_gds(path, cell_name):
         rails.insert(db.Box(box.left, round(bottom / um), box.right, round(top / um)))
     for layer_name in ("Metal1", "Metal2", "Metal3"):
         shapes = db.Region(cell.begin_shapes_rec(template.layer(layout, layer_name + ".pin"))).merged()
-        iterator = cell.begin_shapes_rec(template.layer(layout, layer_name + ".text"))
-        while not iterator.at_end():
-            shape = iterator.shape()
-            if shape.is_text():
-                text = shape.text.transformed(iterator.trans())
-                point = text.trans.disp
-                probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-                pin = macro["pins"].setdefault(text.string, {"name": text.string, "direction": None,
-                                                             "use": None, "rects": []})
-                for piece in shapes.interacting(probe).each():
-                    b = piece.bbox()
-                    pin["rects"].append((layer_name, b.left * um, b.bottom * um, b.right * um, b.top * um))
-                if layer_name == "Metal2" and text.string in BIAS_TRACKS:
-                    piece = metal2.interacting(probe)
-                    macro["bias_pieces"][text.string] = piece.bbox()
-                    macro["rail_vias"][text.string] = (via1 & piece & rails).count()
-            iterator.next()
+        for net, point in template.labels(layout, cell, layer_name):
+            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            pin = macro["pins"].setdefault(net, {"name": net, "direction": None, "use": None, "rects": []})
+            for piece in shapes.interacting(probe).each():
+                b = piece.bbox()
+                pin["rects"].append((layer_name, b.left * um, b.bottom * um, b.right * um, b.top * um))
+            if layer_name == "Metal2" and net in BIAS_TRACKS:
+                piece = metal2.interacting(probe)
+                macro["bias_pieces"][net] = piece.bbox()
+                macro["rail_vias"][net] = (via1 & piece & rails).count()
     for name, pin in macro["pins"].items():
         if not pin["rects"]:
             raise ScanError(f"{path}: label {name} sits on no pin shape")

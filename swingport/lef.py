@@ -61,33 +61,12 @@ def _rects(region, dbu):
     return [f"RECT {_um(b.left, dbu)} {_um(b.bottom, dbu)} {_um(b.right, dbu)} {_um(b.top, dbu)} ;" for b in rects]
 
 
-def _labels(layout, cell, layer_name):
-    found = []
-    iterator = cell.begin_shapes_rec(template.layer(layout, layer_name + ".text"))
-    while not iterator.at_end():
-        shape = iterator.shape()
-        if shape.is_text():
-            text = shape.text.transformed(iterator.trans())
-            found.append((text.string, text.trans.disp))
-        iterator.next()
-    return found
-
-
 def abstract(gds_path, cell_name, ports, directions):
-    layout = db.Layout()
-    layout.read(str(gds_path))
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise LefError(f"{gds_path}: no cell {cell_name}")
+    try:
+        layout, cell, size = template.read_cell(gds_path, cell_name)
+    except template.CellError as error:
+        raise LefError(str(error)) from None
     dbu = layout.dbu
-
-    # Read the size from the boundary
-    boundary = db.Region(cell.begin_shapes_rec(template.layer(layout, "Boundary")))
-    if boundary.count() != 1 or not boundary.is_box():
-        raise LefError(f"{gds_path}: {cell_name} needs exactly one boundary box on 189/4")
-    size = boundary.bbox()
-    if size.left != 0 or size.bottom != 0:
-        raise LefError(f"{gds_path}: boundary of {cell_name} does not start at the origin")
 
     # Collect pin shapes by the labels that sit on them
     pins = {port: {} for port in ports}
@@ -96,7 +75,7 @@ def abstract(gds_path, cell_name, ports, directions):
         metal = db.Region(cell.begin_shapes_rec(template.layer(layout, layer_name))).merged()
         pin_region = db.Region(cell.begin_shapes_rec(template.layer(layout, layer_name + ".pin"))).merged()
         taken = db.Region()
-        for net, point in _labels(layout, cell, layer_name):
+        for net, point in template.labels(layout, cell, layer_name):
             if net not in pins:
                 raise LefError(f"{gds_path}: label {net} on {layer_name} is not a port of {cell_name}")
             probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))

@@ -1,4 +1,6 @@
 # Row cell template
+from pathlib import Path
+
 import klayout.db as db
 
 HEIGHT_UM = 3.78
@@ -101,3 +103,44 @@ def draw(layout, cell, width_um):
 
     # Draw boundary
     cell.shapes(layer(layout, "Boundary")).insert(box(layout, 0.0, 0.0, width, HEIGHT_UM))
+
+
+class CellError(Exception):
+    pass
+
+
+def read_cell(path, cell_name):
+    """Layout, top cell and boundary box of a finished cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise CellError(f"cannot read {path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CellError(f"cannot read {path}: {str(error).splitlines()[0]}") from None
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise CellError(f"{path}: no cell {cell_name}")
+
+    # Read the size from the boundary
+    boundary = db.Region(cell.begin_shapes_rec(layer(layout, "Boundary")))
+    if boundary.count() != 1 or not boundary.is_box():
+        raise CellError(f"{path}: {cell_name} needs exactly one boundary box on 189/4")
+    size = boundary.bbox()
+    if size.left != 0 or size.bottom != 0:
+        raise CellError(f"{path}: boundary of {cell_name} does not start at the origin")
+    return layout, cell, size
+
+
+def labels(layout, cell, layer_name):
+    """Each text on the layer's label purpose, with its point in the top cell."""
+    found = []
+    iterator = cell.begin_shapes_rec(layer(layout, layer_name + ".text"))
+    while not iterator.at_end():
+        shape = iterator.shape()
+        if shape.is_text():
+            text = shape.text.transformed(iterator.trans())
+            found.append((text.string, text.trans.disp))
+        iterator.next()
+    return found
