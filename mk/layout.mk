@@ -28,7 +28,7 @@ $(SLICE_LAYOUTS): build/lclayout/%_slice.gds: build/lclayout/%_slice.sp $(LCLAYO
 	$(LAYOUT_RUN) $(PYTHON) -m swingport.slice $* --lclayout $(LCLAYOUT) --time-limit $(LCLAYOUT_TIME_LIMIT)
 
 # Array the slices and finish the cells
-$(SLICE_GDS): build/gds/%.gds: build/lclayout/%_slice.gds cells/%.spice swingport/finish.py swingport/template.py tech/rules.toml tech/sizing.toml
+$(SLICE_GDS): build/gds/%.gds: build/lclayout/%_slice.gds cells/%.spice swingport/finish.py swingport/techgen.py swingport/template.py tech/rules.toml tech/sizing.toml
 	$(LAYOUT_RUN) $(PYTHON) -m swingport.finish $*
 
 # Write the list of cells that klayout.db draws whole

@@ -19,18 +19,27 @@ FALLBACK = {}
 BIAS_TRACKS = {"VBN": 0, "VBP": 1}
 SUPPLIES = ("VDD", "VSS")
 SLICE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")
+UNIT_LAYERS = SLICE_LAYERS + ("Via2",)
 STRAP_PITCH = 420
 EDGE_KEEP = 105
 
+# Search bounds: row assignments kept, and those tried for room for the pins
+ASSIGNMENT_LIMIT = 50000
+PLAN_LIMIT = 300
+
+# Spacing rule of each layer that a slice brings to the cell sides and to a neighbour
+SPACING = {"Activ": "Act.b", "GatPoly": "Gat.b", "Cont": "Cnt.b", "Metal1": "M1.b",
+           "Via1": "V1.b", "Metal2": "M2.b", "Via2": "V2.b", "Metal3": "M3.b"}
+
 DRAWN_BY_KLAYOUT = [
     "VBN and VBP Metal2 tracks and pins on the first two tracks",
-    "Metal2 end caps along the track at every Via1 of the slice",
-    "Metal2 runs from each slice pin pad along its track to the strap of its net",
+    "Metal2 end caps along the column at every Via1 of the slice",
+    "Metal2 runs from each slice pin pad along its column to the strap of its net",
     "Metal3 straps and Via2 joining the nets of all slices",
     "Metal2 pins with labels for the signal ports, on free tracks among the slices",
     "tap strips with contacts under both rails (template)",
     "NWell, pSD of the pMOS half and of the ptap (template)",
-    "Metal1 rails with VDD and VSS pins and labels (template)",
+    "Metal1 rails with VDD and VSS pins and labels, in place of the slice's rails (template)",
     "boundary (template)",
 ]
 
@@ -69,15 +78,18 @@ def read_slice(path, cell, table):
     if outline.count() != 1:
         raise FinishError(f"{path}: expected one slice outline on {techgen.SLICE_OUTLINE}")
     box = outline.bbox()
-    site = nm(template.SITE_UM)
-    if box.left != 0 or box.bottom != 0 or box.top != nm(template.HEIGHT_UM) or box.width() % site:
-        raise FinishError(f"{path}: slice outline {box} is not a whole number of sites of the row height")
+    if box.left != 0 or box.bottom != 0 or box.top != nm(template.HEIGHT_UM) or box.width() <= 0:
+        raise FinishError(f"{path}: slice outline {box} does not start at the origin with the row height")
 
     shapes = {}
     for name in SLICE_LAYERS:
         shapes[name] = db.Region(top.begin_shapes_rec(layout.layer(*template.LAYERS[name]))).merged()
 
-    # Add the Metal2 end cap along the track at every Via1
+    # Leave the rails to the row template, which spans the whole cell
+    for bottom, top_um in template._RAILS.values():
+        shapes["Metal1"] -= db.Region(db.Box(-box.width(), nm(bottom), 2 * box.width(), nm(top_um)))
+
+    # Add the Metal2 end cap along the column at every Via1
     half = table.nm("M2.a") // 2
     reach = table.nm("V1.a") // 2 + table.nm("M2.c1")
     for via in shapes["Via1"].each():
@@ -151,6 +163,20 @@ def landing(x, row, table):
     return db.Box(x - half, row - cap, x + half, row + cap)
 
 
+def edge_row(row, table):
+    """True for a strap row where a Via2's Metal2 takes its end cap sideways."""
+    height = nm(template.HEIGHT_UM)
+    cap = table.nm("V2.a") // 2 + table.nm("V2.c1")
+    return row - cap < EDGE_KEEP or row + cap > height - EDGE_KEEP
+
+
+def side_column(x, width, table):
+    """True for a Via2 column where the Metal3 takes its end cap to the top and
+    bottom; width None stands for a cell side not yet known."""
+    cap = table.nm("V2.a") // 2 + table.nm("M3.c1")
+    return x - cap < EDGE_KEEP or (width is not None and x + cap > width - EDGE_KEEP)
+
+
 def strap(xs, row, width, table):
     """Metal3 over the Via2 at xs. Next to a cell side the end cap moves to the
     top and bottom, because the Metal3 must stay EDGE_KEEP inside the side."""
@@ -192,34 +218,39 @@ def run_region(x, pad, row, table):
     return region()
 
 
-def assign_rows(piece, nets, rows, table):
-    """Give every net its own strap row so that no Metal2 run meets another net's Metal2."""
+def row_assignments(piece, nets, rows, table, excluded=None, limit=ASSIGNMENT_LIMIT):
+    """Ways of giving every net its own strap row so that no Metal2 run meets
+    another net's Metal2, shortest runs first; at most limit of them. Rows in
+    excluded[net] are left out for that net."""
     space = table.nm("M2.b")
+    excluded = excluded or {}
     options = {}
     for net in nets:
         x, _, pad = piece.pads[net]
         others = piece.shapes["Metal2"] - db.Region(pad)
         choices = []
         for row in rows:
+            if row in excluded.get(net, ()):
+                continue
             run = run_region(x, pad, row, table)
-            if (run.sized(space - 1) & others).is_empty():
+            if (run.sized(space - 1) & others).is_empty() and run.notch_check(space).is_empty():
                 choices.append((run.bbox().height(), row, run))
         options[net] = sorted(choices, key=lambda choice: choice[:2])
 
-    # Search rows net by net, shortest runs first, keeping runs of one track apart
+    # Search rows net by net, keeping runs of one track apart
     order = sorted(nets, key=lambda n: len(options[n]))
-    best = None
+    found = []
 
     def clear(run, chosen):
         grown = run.sized(space - 1)
         return all((grown & other).is_empty() for _, other in chosen.values())
 
     def search(index, used, chosen, length):
-        nonlocal best
-        if best is not None and length >= best[0]:
+        if len(found) >= limit:
             return
         if index == len(order):
-            best = (length, dict(chosen))
+            key = tuple(sorted((net, row) for net, (row, _) in chosen.items()))
+            found.append((length, key, dict(chosen)))
             return
         net = order[index]
         for height, row, run in options[net]:
@@ -229,10 +260,16 @@ def assign_rows(piece, nets, rows, table):
                 del chosen[net]
 
     search(0, frozenset(), {}, 0)
-    if best is None:
+    if not found:
         raise FinishError(f"{piece.cell}: no strap row assignment keeps the Metal2 runs apart "
                           f"({len(nets)} nets, {len(rows)} rows)")
-    return best[1]
+    found.sort(key=lambda item: item[:2])
+    return [assignment for _, _, assignment in found]
+
+
+def assign_rows(piece, nets, rows, table):
+    """The strap rows with the shortest Metal2 runs."""
+    return row_assignments(piece, nets, rows, table)[0]
 
 
 def free_span(x, obstacles, need, table):
@@ -255,9 +292,11 @@ def free_span(x, obstacles, need, table):
     return (low, high) if low <= need[0] and high >= need[1] else None
 
 
-def place_pins(signals, rows, obstacles, tracks, table):
+def place_pins(signals, rows, obstacles, tracks, table, side_tracks=()):
     """Tracks and spans of the signal pins, each X directly left of X_N, on
-    free tracks among the slices; None if some pin finds no room."""
+    free tracks among the slices; None if some pin finds no room. A track in
+    side_tracks takes no pin whose strap row is next to the top or bottom
+    edge, because its Via2 would have no room for an end cap."""
     site = nm(template.SITE_UM)
     track0 = nm(template.TRACK_OFFSET_UM)
     space = table.nm("M2.b")
@@ -280,6 +319,8 @@ def place_pins(signals, rows, obstacles, tracks, table):
                 land = landing(x, rows[port], table)
                 if first + offset not in tracks or not (db.Region(land).sized(space - 1) & taken).is_empty():
                     break
+                if first + offset in side_tracks and edge_row(rows[port], table):
+                    break
                 span = free_span(x, taken, (land.bottom, land.top), table)
                 if span is None or span[1] - span[0] < least:
                     break
@@ -299,8 +340,146 @@ def place_pins(signals, rows, obstacles, tracks, table):
     return placed
 
 
-def build(cell, nf, slice_gds, ports, table):
+def keep(table, layer):
+    """Distance a layer keeps from a cell side: half its spacing, on the 5 nm grid."""
+    return -(-table.nm(SPACING[layer]) // 10) * 5
+
+
+def unit_shapes(piece, assignment, table):
+    """Shapes of one slice as the cell places it: lclayout's layers, the runs to
+    the straps and their Via2, and on Metal3 the reach of a strap end at each
+    Via2, which the cell keeps clear of its sides."""
+    cut = table.nm("V2.a") // 2
+    cap = cut + table.nm("M3.c1")
+    half = table.nm("M3.a") // 2
+    unit = {name: piece.shapes[name].dup() for name in SLICE_LAYERS}
+    unit["Via2"] = db.Region()
+    unit["Metal3"] = db.Region()
+    for net, (row, run) in assignment.items():
+        x = piece.pads[net][0]
+        unit["Metal2"] += run
+        unit["Via2"].insert(db.Box(x - cut, row - cut, x + cut, row + cut))
+        unit["Metal3"].insert(db.Box(x - cap, row - half, x + cap, row + half))
+    return {name: region.merged() for name, region in unit.items()}
+
+
+def shares_end(unit, width, axis, table):
+    """True when a mirrored copy can overlap the slice so that both share the
+    end column at axis. Every shape that crosses the column must hold its own
+    mirror image there, so that the overlap joins only shapes of one net, and
+    the joined shapes near the column must keep each layer's spacing."""
+    mirror = db.Trans(db.Trans.M90, db.Vector(2 * axis, 0))
+    outward = axis > width // 2
+    far = width * 2
+    beyond = db.Region(db.Box(axis, -far, far, far) if outward else db.Box(-far, -far, axis, far))
+    reach = (width - axis if outward else axis) + 2 * max(table.nm(rule) for rule in SPACING.values())
+    window = db.Region(db.Box(axis - reach, -far, axis + reach, far))
+    for name, region in unit.items():
+        for polygon in region.each():
+            shape = db.Region(polygon)
+            crossing = shape & beyond
+            if not crossing.is_empty() and not (crossing.transformed(mirror) - shape).is_empty():
+                return False
+
+        # Skip the strap ends, because one strap joins every Via2 of its row
+        if name == "Metal3":
+            continue
+        joined = ((region + region.transformed(mirror)) & window).merged()
+        space = table.nm(SPACING[name])
+        if not joined.space_check(space).is_empty() or not joined.notch_check(space).is_empty():
+            return False
+    return True
+
+
+def place_slices(unit, width, nf, first_mirrored, pitch, start, table):
+    """Left edge and orientation of each slice. Neighbours alternate in
+    orientation, and they overlap by one gate pitch where they share the end
+    column between them."""
+    ends = {False: shares_end(unit, width, width - pitch // 2, table),
+            True: shares_end(unit, width, pitch // 2, table)}
+    placed = []
+    x = start
+    mirrored = first_mirrored
+    for _ in range(nf):
+        placed.append((x, mirrored))
+        # A plain slice meets its neighbour with its right column, a mirrored one with its left
+        x += width - (pitch if ends[mirrored] else 0)
+        mirrored = not mirrored
+    return placed, ends
+
+
+def transform(x, mirrored, width):
+    return db.Trans(db.Trans.M90, db.Vector(x + width, 0)) if mirrored else db.Trans(db.Vector(x, 0))
+
+
+def first_offset(unit, bias_metal2, table, limit=4000):
+    """Least left edge of the first slice, on the 5 nm grid, where every layer keeps
+    its distance from the cell side and the Metal2 clears the bias tracks by M2.b."""
+    grown = bias_metal2.sized(table.nm("M2.b") - 1)
+    lowest = max(keep(table, name) - region.bbox().left for name, region in unit.items() if not region.is_empty())
+    lowest = max(lowest, 0)
+    for x in range(-(-lowest // 5) * 5, limit, 5):
+        if (unit["Metal2"].transformed(db.Trans(db.Vector(x, 0))) & grown).is_empty():
+            return x
+    raise FinishError(f"no slice position within {limit} nm clears the bias tracks")
+
+
+def arrange(piece, unit, nf, first_mirrored, pitch, rows, signals, table):
+    """Slice placement, pin tracks and cell width for one orientation of the first slice."""
+    site = nm(template.SITE_UM)
+    track0 = nm(template.TRACK_OFFSET_UM)
+    height = nm(template.HEIGHT_UM)
+    half2 = table.nm("M2.a") // 2
+
+    # Draw the bias tracks, each with a landing for the Via2 of its strap
+    bias = db.Region()
+    for port, track in BIAS_TRACKS.items():
+        x = track0 + site * track
+        bias.insert(db.Box(x - half2, EDGE_KEEP, x + half2, height - EDGE_KEEP))
+        bias.insert(landing(x, rows[port], table))
+
+    # Put the first slice as far left as its Metal2 allows, then the rest
+    turned = transform(0, first_mirrored, piece.width)
+    start = first_offset({name: region.transformed(turned) for name, region in unit.items()}, bias, table)
+    placed, ends = place_slices(unit, piece.width, nf, first_mirrored, pitch, start, table)
+    metal2 = bias.dup()
+    right = 0
+    for x, mirrored in placed:
+        moved = transform(x, mirrored, piece.width)
+        metal2 += unit["Metal2"].transformed(moved)
+        for name, region in unit.items():
+            if not region.is_empty():
+                right = max(right, region.transformed(moved).bbox().right + keep(table, name))
+
+    # Put the signal pins on free tracks among the slices, adding tracks on the right only when needed
+    sites = -(-right // site)
+    bound = site * sites
+    for added in range(len(signals) + 1):
+        tracks = range(len(BIAS_TRACKS), sites + added)
+        pins = place_pins(signals, rows, metal2, tracks, table, side_tracks={sites - 1})
+        if pins is not None:
+            break
+    else:
+        return None
+
+    # Widen the cell by a site where a pin on the last track has its strap on an edge row
+    sites = max([sites] + [track + 1 for track, _ in pins.values()])
+    if any(track == sites - 1 and edge_row(rows[port], table) for port, (track, _) in pins.items()):
+        sites += 1
+    width = site * sites
+    return {"placed": placed, "ends": ends, "pins": pins, "width": width, "metal2": metal2, "bound": bound}
+
+
+def narrowest(plans):
+    """The plan of the least cell width, the first of equal ones."""
+    return min(plans, key=lambda plan: plan["width"])
+
+
+def build(cell, nf, slice_gds, ports, table, pitch):
     piece = read_slice(slice_gds, cell, table)
+    if piece.width % pitch:
+        raise FinishError(f"{slice_gds}: slice width {piece.width} nm is not a whole number of "
+                          f"{pitch} nm gate pitches; lay the slice out again with the current technology file")
     site = nm(template.SITE_UM)
     track0 = nm(template.TRACK_OFFSET_UM)
     height = nm(template.HEIGHT_UM)
@@ -317,68 +496,61 @@ def build(cell, nf, slice_gds, ports, table):
     for port in signals + list(BIAS_TRACKS):
         if port.upper() not in piece.pads:
             raise FinishError(f"{cell}: port {port} has no pin in the slice")
-    assignment = assign_rows(piece, nets, strap_rows(table), table)
-    rows = {names.get(net, net): row for net, (row, _) in assignment.items()}
 
-    # Place slices right of the bias tracks, on half-site offsets
-    x0 = track0 + site * (len(BIAS_TRACKS) - 1)
-    slices_end = x0 + nf * piece.width
-    metal2 = db.Region()
-    for index in range(nf):
-        shift = db.Trans(db.Vector(x0 + index * piece.width, 0))
-        metal2 += piece.shapes["Metal2"].transformed(shift)
-        for _, run in assignment.values():
-            metal2 += run.transformed(shift)
-    for port, track in BIAS_TRACKS.items():
-        x = track0 + site * track
-        metal2.insert(db.Box(x - half2, EDGE_KEEP, x + half2, height - EDGE_KEEP))
-        metal2.insert(landing(x, rows[port], table))
+    # Keep a bias strap off the edge rows where its Via2 next to the side has no room for end caps
+    corners = {port.upper(): {row for row in strap_rows(table) if edge_row(row, table)}
+               for port, track in BIAS_TRACKS.items() if side_column(track0 + site * track, None, table)}
 
-    # Put the signal pins on free tracks among the slices, else on tracks of their own
-    inside = range(len(BIAS_TRACKS), (slices_end - track0) // site + 1)
-    pins = place_pins(signals, rows, metal2, inside, table)
-    if pins is None:
-        first = (slices_end - track0) // site + 1
-        extra = range(first, first + len(signals))
-        pins = place_pins(signals, rows, metal2, extra, table)
-        if pins is None:
-            raise FinishError(f"{cell}: no room for the signal pins")
-    last_track = max([track for track, _ in pins.values()] + [(slices_end - track0) // site])
-    width = track0 + site * last_track + track0
-    width_um = width / 1000
+    # Take the shortest runs that leave the signal pins room among the slices,
+    # trying the first slice both ways round
+    best = None
+    choices = row_assignments(piece, nets, strap_rows(table), table, excluded=corners)
+    for count, assignment in enumerate(choices):
+        if count == PLAN_LIMIT:
+            break
+        rows = {names.get(net, net): row for net, (row, _) in assignment.items()}
+        unit = unit_shapes(piece, assignment, table)
+        plans = [arrange(piece, unit, nf, mirrored, pitch, rows, signals, table) for mirrored in (False, True)]
+        plans = [option for option in plans if option is not None]
+        if not plans:
+            continue
+        plan = narrowest(plans)
+        if best is None or plan["width"] < best[0]["width"]:
+            best = (plan, assignment, rows, unit)
+        if best[0]["width"] <= min(option["bound"] for option in plans):
+            break
+    if best is None:
+        raise FinishError(f"{cell}: no room for the signal pins")
+    plan, assignment, rows, unit = best
+    pins = plan["pins"]
+    width = plan["width"]
 
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell)
-    unit = layout.create_cell(f"{cell}_slice")
-    for name in SLICE_LAYERS:
-        unit.shapes(template.layer(layout, name)).insert(piece.shapes[name])
-    metal2_unit = unit.shapes(template.layer(layout, "Metal2"))
-    via2_unit = unit.shapes(template.layer(layout, "Via2"))
-
-    # Run every pin pad to its strap row inside the slice
-    for net, (row, run) in assignment.items():
-        x, _, _ = piece.pads[net]
-        metal2_unit.insert(run)
-        via2_unit.insert(db.Box(x - cut, row - cut, x + cut, row + cut))
-    top.insert(db.CellInstArray(unit.cell_index(), db.Trans(db.Vector(x0, 0)),
-                                db.Vector(piece.width, 0), db.Vector(0, 0), nf, 1))
+    slice_cell = layout.create_cell(f"{cell}_slice")
+    for name in UNIT_LAYERS:
+        slice_cell.shapes(template.layer(layout, name)).insert(unit[name])
+    for x, mirrored in plan["placed"]:
+        top.insert(db.CellInstArray(slice_cell.cell_index(), transform(x, mirrored, piece.width)))
 
     # Draw a Metal3 strap for every net over all its Via2
     metal3 = top.shapes(template.layer(layout, "Metal3"))
     metal2_top = top.shapes(template.layer(layout, "Metal2"))
     via2 = top.shapes(template.layer(layout, "Via2"))
     for net, (row, _) in assignment.items():
-        xs = [x0 + i * piece.width + piece.pads[net][0] for i in range(nf)]
+        xs = sorted({transform(x, mirrored, piece.width).trans(db.Point(piece.pads[net][0], row)).x
+                     for x, mirrored in plan["placed"]})
         port = names.get(net)
+        extra = []
         if port in BIAS_TRACKS:
-            xs.append(track0 + site * BIAS_TRACKS[port])
+            extra.append(track0 + site * BIAS_TRACKS[port])
         elif port in pins:
-            xs.append(track0 + site * pins[port][0])
-        for x in xs[nf:]:
+            extra.append(track0 + site * pins[port][0])
+        for x in extra:
             via2.insert(db.Box(x - cut, row - cut, x + cut, row + cut))
             metal2_top.insert(landing(x, row, table))
-        metal3.insert(strap(xs, row, width, table))
+        metal3.insert(strap(xs + extra, row, width, table))
 
     # Draw the bias and signal pins on their tracks
     for port, track in BIAS_TRACKS.items():
@@ -389,8 +561,10 @@ def build(cell, nf, slice_gds, ports, table):
         x = track0 + site * track
         template.pin(layout, top, "Metal2", ((x - half2) / 1000, low / 1000, (x + half2) / 1000, high / 1000), port)
 
-    template.draw(layout, top, width_um)
-    return layout, {"width_um": width_um, "rows": rows, "pin_tracks": {p: t for p, (t, _) in pins.items()}}
+    template.draw(layout, top, width / 1000)
+    return layout, {"width_um": width / 1000, "rows": rows, "pin_tracks": {p: t for p, (t, _) in pins.items()},
+                    "slices": [(x / 1000, mirrored) for x, mirrored in plan["placed"]],
+                    "shared_ends": plan["ends"]}
 
 
 def finish(cell, slice_dir=SLICE_DIR, gds_dir=GDS_DIR, cells_dir=CELLS, sizing=slicenet.SIZING, table=None):
@@ -399,7 +573,8 @@ def finish(cell, slice_dir=SLICE_DIR, gds_dir=GDS_DIR, cells_dir=CELLS, sizing=s
     table = table or rules.load()
     nf = slicenet.finger_count(cell, sizing)
     ports = cell_ports(cell, cells_dir)
-    layout, info = build(cell, nf, Path(slice_dir) / f"{cell}_slice.gds", ports, table)
+    pitch = techgen.grid(table, techgen.load_sizing(sizing))["gate_pitch"]
+    layout, info = build(cell, nf, Path(slice_dir) / f"{cell}_slice.gds", ports, table, pitch)
     gds_dir = Path(gds_dir)
     gds_dir.mkdir(parents=True, exist_ok=True)
     output = gds_dir / f"{cell}.gds"
@@ -438,7 +613,7 @@ def main(argv=None):
     for cell in args.cells:
         try:
             output, info = finish(cell, args.slice_dir, args.gds_dir, args.cells_dir, args.sizing)
-        except (FinishError, slicenet.NetlistError, rules.RuleError) as error:
+        except (FinishError, slicenet.NetlistError, rules.RuleError, techgen.TechError) as error:
             print(f"finish: {cell}: {error}", file=sys.stderr)
             return 1
         print(f"finish: {cell}: {info['width_um']:.2f} um wide -> {output}")

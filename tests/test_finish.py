@@ -9,6 +9,7 @@ from swingport import slice as slicerun
 
 CASES = Path(__file__).parent / "cases" / "slicenet"
 PORTS = ["A", "A_N", "Y", "Y_N", "VBN", "VBP", "VDD", "VSS"]
+BIAS = {"VBN": 0, "VBP": 1}
 
 
 @pytest.fixture(scope="module")
@@ -32,6 +33,7 @@ def library_cell(request, tmp_path_factory):
     print(f"{cell}: {info['width_um']} um wide, strap rows {info['rows']}")
     layout = db.Layout()
     layout.read(str(output))
+    info["slice_gds"] = folder / f"{cell}_slice.gds"
     return cell, layout, info
 
 
@@ -87,14 +89,32 @@ def test_every_port_labelled(library_cell):
     assert labelled == set(PORTS)
 
 
-def test_straps_reach_every_slice(library_cell):
+def test_straps_reach_every_slice(library_cell, table):
     cell, layout, info = library_cell
-    nf = slicenet.finger_count(cell)
-    via2 = db.Region(layout.cell(cell).begin_shapes_rec(template.layer(layout, "Via2")))
+    piece = finish.read_slice(info["slice_gds"], cell, table)
+    via2 = db.Region(layout.cell(cell).begin_shapes_rec(template.layer(layout, "Via2"))).merged()
+    centres = {(v.bbox().center().x, v.bbox().center().y) for v in via2.each()}
     for net, row in info["rows"].items():
-        count = sum(1 for v in via2.each() if v.bbox().center().y == row)
-        extra = 1 if net in PORTS else 0
-        assert count == nf + extra, f"{net} on row {row}: {count} Via2"
+        local = piece.pads[net.upper()][0]
+        expected = {round(x * 1000) + (piece.width - local if mirrored else local) for x, mirrored in info["slices"]}
+        if net in BIAS:
+            expected.add(240 + 480 * BIAS[net])
+        elif net in info["pin_tracks"]:
+            expected.add(240 + 480 * info["pin_tracks"][net])
+        found = {x for x, y in centres if y == row}
+        print(f"{net} on row {row}: Via2 at {sorted(found)}")
+        assert found == expected
+
+
+def test_slices_alternate_and_share_end_columns(library_cell):
+    cell, _, info = library_cell
+    slices = info["slices"]
+    print(f"{cell}: slices at {slices}")
+    assert len(slices) == slicenet.finger_count(cell)
+    assert all(a[1] != b[1] for a, b in zip(slices, slices[1:]))
+    assert info["shared_ends"] == {False: True, True: True}
+    steps = {round((b[0] - a[0]) * 1000) for a, b in zip(slices, slices[1:])}
+    assert steps == {4980 - 830}
 
 
 def test_pin_order_puts_true_left():
@@ -232,3 +252,131 @@ def test_runs_on_one_track_keep_apart(table):
     assert spans[1][0] - spans[0][1] >= 210
     with pytest.raises(finish.FinishError, match="no strap row assignment"):
         finish.assign_rows(piece, ["P", "Q"], [1890, 2310], table)
+
+
+def test_keep_is_half_the_spacing(table):
+    assert finish.keep(table, "Activ") == 105
+    assert finish.keep(table, "Metal1") == 90
+    assert finish.keep(table, "Via1") == 110
+    assert finish.keep(with_rule(table, "M2.b", 0.215), "Metal2") == 110
+
+
+def test_edge_rows_and_side_columns(table):
+    assert finish.edge_row(250, table) is False
+    assert finish.edge_row(245, table) is True
+    assert finish.edge_row(3780 - 250, table) is False
+    assert finish.edge_row(3780 - 245, table) is True
+    assert finish.side_column(250, None, table) is False
+    assert finish.side_column(245, None, table) is True
+    assert finish.side_column(4800 - 250, 4800, table) is False
+    assert finish.side_column(4800 - 245, 4800, table) is True
+
+
+def unit_with(*boxes, layer="Metal1"):
+    return {layer: db.Region([db.Box(*box) for box in boxes]).merged()}
+
+
+def test_shared_column_needs_mirror_closed_shapes(table):
+    # Right end column of a 4980 nm slice at 4565 nm
+    assert finish.shares_end(unit_with((4430, 500, 4700, 800)), 4980, 4565, table)
+    assert not finish.shares_end(unit_with((4435, 500, 4700, 800)), 4980, 4565, table)
+    # Left end column at 415 nm, crossing towards the outside
+    assert finish.shares_end(unit_with((130, 500, 700, 800)), 4980, 415, table)
+    assert not finish.shares_end(unit_with((130, 500, 695, 800)), 4980, 415, table)
+
+
+def test_shared_column_keeps_other_shapes_away(table):
+    # A shape 90 nm short of the column meets its mirror image at M1.b
+    pad = (4415, 500, 4715, 800)
+    assert finish.shares_end(unit_with(pad, (4000, 1000, 4475, 1300)), 4980, 4565, table)
+    assert not finish.shares_end(unit_with(pad, (4000, 1000, 4480, 1300)), 4980, 4565, table)
+    assert finish.shares_end(unit_with((4000, 1000, 4460, 1300), layer="Metal2"), 4980, 4565, table)
+    assert not finish.shares_end(unit_with((4000, 1000, 4465, 1300), layer="Metal2"), 4980, 4565, table)
+    assert finish.shares_end(unit_with((505, 1000, 900, 1300)), 4980, 415, table)
+    assert not finish.shares_end(unit_with((500, 1000, 900, 1300)), 4980, 415, table)
+
+
+def test_shared_column_refuses_a_notch(table):
+    # A pad on the column with an arm on its top that ends short of the column;
+    # the arm and its mirror image face each other across a notch
+    pad = (4415, 500, 4715, 800)
+    assert finish.shares_end(unit_with(pad, (4000, 800, 4475, 1000)), 4980, 4565, table)
+    assert not finish.shares_end(unit_with(pad, (4000, 800, 4480, 1000)), 4980, 4565, table)
+
+
+def test_slices_overlap_only_where_they_share(table):
+    shared = unit_with((4430, 500, 4700, 800), (130, 500, 700, 800))
+    placed, ends = finish.place_slices(shared, 4980, 3, False, 830, 300, table)
+    assert ends == {False: True, True: True}
+    assert placed == [(300, False), (4450, True), (8600, False)]
+    right_open = unit_with((4435, 500, 4700, 800), (130, 500, 700, 800))
+    placed, ends = finish.place_slices(right_open, 4980, 3, False, 830, 300, table)
+    assert ends == {False: False, True: True}
+    assert placed == [(300, False), (5280, True), (9430, False)]
+    placed, _ = finish.place_slices(right_open, 4980, 3, True, 830, 300, table)
+    assert placed == [(300, True), (4450, False), (9430, True)]
+
+
+def test_first_slice_clears_the_bias_tracks(table):
+    unit = unit_with((0, 1000, 400, 1200), layer="Metal2")
+    bias = db.Region([db.Box(140, 105, 340, 3675), db.Box(620, 105, 820, 3675)])
+    assert finish.first_offset(unit, bias, table) == 820 + 210
+    assert finish.first_offset(unit, bias.moved(5, 0), table) == 820 + 210 + 5
+    above = unit_with((0, 3675 + 210, 400, 4100), layer="Metal2")
+    assert finish.first_offset(above, bias, table) == 105
+    assert finish.first_offset({"Metal2": above["Metal2"].moved(0, -5)}, bias, table) == 820 + 210
+
+
+def test_edge_row_pin_stays_off_a_side_track(table):
+    # Short spans on tracks 2 and 3 make tracks 4 and 5 the best pair
+    rows = {"A": 1470, "A_N": 3570}
+    low = db.Region([db.Box(1100, 105, 1300, 1000), db.Box(1580, 105, 1780, 1000)])
+    pins = finish.place_pins(["A", "A_N"], rows, low, range(2, 6), table)
+    assert (pins["A"][0], pins["A_N"][0]) == (4, 5)
+    pins = finish.place_pins(["A", "A_N"], rows, low, range(2, 6), table, side_tracks={5})
+    print(pins)
+    assert pins["A_N"][0] != 5 and pins["A_N"][0] == pins["A"][0] + 1
+    assert finish.place_pins(["A", "A_N"], rows, low, range(2, 6), table, side_tracks={3, 4, 5}) is None
+    rows_inside = {"A": 1470, "A_N": 3150}
+    pins = finish.place_pins(["A", "A_N"], rows_inside, low, range(2, 6), table, side_tracks={5})
+    assert (pins["A"][0], pins["A_N"][0]) == (4, 5)
+
+
+def test_excluded_rows_are_left_out(table):
+    piece = piece_with_neighbour(2000)
+    everything = finish.row_assignments(piece, ["P"], [630, 1890, 3150], table)
+    assert [a["P"][0] for a in everything] == [1890, 3150, 630]
+    reversed_rows = finish.row_assignments(piece, ["P"], [3150, 1890, 630], table)
+    assert [a["P"][0] for a in reversed_rows] == [1890, 3150, 630]
+    fewer = finish.row_assignments(piece, ["P"], [630, 1890, 3150], table, excluded={"P": {1890}})
+    assert [a["P"][0] for a in fewer] == [3150, 630]
+    with pytest.raises(finish.FinishError, match="no strap row assignment"):
+        finish.row_assignments(piece, ["P"], [1890], table, excluded={"P": {1890}})
+
+
+def test_slice_rails_are_left_to_the_template(tmp_path, table):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("T_slice")
+    top.shapes(layout.layer(235, 200)).insert(db.Box(0, 0, 4980, 3780))
+    top.shapes(layout.layer(8, 0)).insert(db.Box(0, -220, 4980, 220))
+    top.shapes(layout.layer(8, 0)).insert(db.Box(4485, 220, 4645, 480))
+    top.shapes(layout.layer(10, 0)).insert(db.Box(380, 730, 580, 930))
+    top.shapes(layout.layer(10, 25)).insert(db.Text("A", db.Trans(db.Vector(480, 830))))
+    path = tmp_path / "T_slice.gds"
+    layout.write(str(path))
+    piece = finish.read_slice(path, "T", table)
+    assert [str(p.bbox()) for p in piece.shapes["Metal1"].each()] == ["(4485,220;4645,480)"]
+
+
+def test_slice_off_the_gate_pitch_fails(tmp_path, table):
+    with pytest.raises(finish.FinishError, match="not a whole number of 830 nm gate pitches"):
+        finish.build("T", 2, slice_gds(tmp_path), ["A", "A_N", "VBN", "VBP", "VDD", "VSS"], table, 830)
+
+
+def test_narrowest_plan_wins_in_either_order():
+    wide, narrow = {"width": 10080, "name": "wide"}, {"width": 9600, "name": "narrow"}
+    assert finish.narrowest([wide, narrow])["name"] == "narrow"
+    assert finish.narrowest([narrow, wide])["name"] == "narrow"
+    twin = {"width": 9600, "name": "twin"}
+    assert finish.narrowest([narrow, twin])["name"] == "narrow"

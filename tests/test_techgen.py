@@ -1,9 +1,11 @@
 # lclayout technology file generation
+import json
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from swingport import rules, techgen
+from swingport import rules, slicenet, techgen
 
 CASES = Path(__file__).parent / "cases" / "rules"
 
@@ -59,20 +61,43 @@ def test_bad_sizing_writes_nothing(tmp_path):
     assert not output.exists()
 
 
-def test_gate_pitch_is_two_sites(tmp_path):
+def test_gate_pitch_lets_a_wire_pass_a_gate_pad(tmp_path):
     g = techgen.grid(rules.load(), sizing(tmp_path))
     print(f"gate pitch {g['gate_pitch']} nm for a contacted pitch of {g['contacted']} nm")
     assert g["contacted"] == 510
-    assert g["gate_pitch"] == 960
-    assert g["pitch_x"] == 480 and g["offset_x"] == 0
+    assert g["wire_margin"] == 80 + 180 + 150
+    assert g["gate_pitch"] == 830
+    assert g["pitch_x"] == g["offset_x"] == 415
+
+
+def with_rule(name, value):
+    table = rules.load()
+    values = dict(table.values)
+    values[name] = value
+    return rules.Rules(values, "test table")
+
+
+def test_metal1_space_sets_the_pitch(tmp_path):
+    # A wider M1.b moves the wire past the pad margin; the pitch follows on the 10 nm grid
+    assert techgen.grid(with_rule("M1.b", 0.18), sizing(tmp_path))["gate_pitch"] == 830
+    assert techgen.grid(with_rule("M1.b", 0.185), sizing(tmp_path))["gate_pitch"] == 840
 
 
 def test_longest_gate_sets_the_pitch(tmp_path):
-    # 0.58 um gives a contacted pitch of exactly two sites; 5 nm more needs four
-    at_limit = techgen.grid(rules.load(), sizing(tmp_path, lengths="l_um = 0.13\nl_pmos_um = 0.58"))
-    past = techgen.grid(rules.load(), sizing(tmp_path, lengths="l_um = 0.585\nl_pmos_um = 0.13"))
-    assert at_limit["gate_pitch"] == 960
-    assert past["gate_pitch"] == 1920
+    # 0.45 um gives a contacted pitch of exactly 830 nm; 5 nm more needs the next 10 nm step
+    at_limit = techgen.grid(rules.load(), sizing(tmp_path, lengths="l_um = 0.13\nl_pmos_um = 0.45"))
+    past = techgen.grid(rules.load(), sizing(tmp_path, lengths="l_um = 0.455\nl_pmos_um = 0.13"))
+    print(f"contacted {at_limit['contacted']} and {past['contacted']} nm")
+    assert at_limit["gate_pitch"] == 830
+    assert past["gate_pitch"] == 840
+
+
+def test_contacts_on_the_rows_away_from_the_gates(tmp_path):
+    g = techgen.grid(rules.load(), sizing(tmp_path))
+    assert g["contact_rows"] == [480 + 70 + 80, 3780 - 480 - 70 - 80]
+    assert g["gate_rows"] == [g["ys"][1], g["ys"][-2]]
+    wide = techgen.grid(rules.load(), sizing(tmp_path, wf="0.80"))
+    assert wide["contact_rows"] == g["contact_rows"]
 
 
 def test_finger_width_limit(tmp_path):
@@ -95,3 +120,46 @@ def test_pad_enclosure_meets_area():
     assert techgen.pad_enclosure(160, 90000, 50) == 70
     assert techgen.pad_enclosure(190, 90000, 50) == 55
     assert techgen.pad_enclosure(160, 10000, 50) == 50
+
+
+# lclayout's own reading of the routing graph with the generated file
+GRAPH_PROBE = """
+import json, sys
+from lclayout import tech_util
+tech = tech_util.load_tech_file(sys.argv[1])
+import lclayout.router as router
+from lclayout.layout.layers import l_metal1, l_metal2, l_ndiffusion, l_pdiffusion
+xs = list(range(tech.grid_offset_x, 4 * tech.unit_cell_width, tech.routing_grid_pitch_x))
+ys = sorted(set(tech.grid_ys) | {630, 830, 2950, 3150})
+graph = router.create_routing_graph_base_v2(xs, ys, tech)
+vias = {"via1": [], "contact": []}
+for (a, p), (b, q) in graph.edges:
+    if {a, b} == {l_metal1, l_metal2}:
+        vias["via1"].append(p)
+    elif l_metal1 in {a, b} and {a, b} & {l_ndiffusion, l_pdiffusion}:
+        vias["contact"].append(p)
+print(json.dumps(vias))
+"""
+
+
+def test_pads_stay_on_their_positions():
+    python = slicenet.LCLAYOUT_PYTHON
+    assert python.exists(), f"lclayout's Python {python} is missing"
+    run = subprocess.run([str(python), "-c", GRAPH_PROBE, str(techgen.OUTPUT)],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr[-2000:]
+    vias = json.loads(run.stdout.strip().splitlines()[-1])
+    g = techgen.grid(rules.load(), techgen.load_sizing())
+    pitch = g["gate_pitch"]
+    print(f"{len(vias['via1'])} Via1 and {len(vias['contact'])} contact positions left")
+    for x, y in vias["via1"]:
+        on_gate = y in g["gate_rows"] and x % pitch == 0
+        on_contact = y in g["contact_rows"] and x % pitch == pitch // 2
+        assert on_gate or on_contact, f"Via1 allowed at ({x}, {y})"
+    assert {y for _, y in vias["contact"]} == set(g["contact_rows"])
+
+    # Check the neighbouring positions are gone: gate columns on contact rows and the nearer contact rows
+    assert [pitch, g["contact_rows"][0]] not in vias["via1"]
+    assert [pitch // 2, g["contact_rows"][0]] in vias["via1"]
+    nearer = g["offset"] + 500 - 70 - 80
+    assert [pitch // 2, nearer] not in vias["contact"]

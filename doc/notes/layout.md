@@ -12,7 +12,7 @@ CML_BUF_1 and CML_BUF_2 are built from one unit slice each. lclayout lays out th
 | array and finish | `python -m swingport.finish CELL` | `build/gds/CELL.gds` |
 | fallback list | `python -m swingport.finish --fallback-list FILE` | `build/fallback.txt` |
 
-`make layout` runs all of these for both cells in about 9 s, and `make layout-test` runs the tests in about 30 s. Both need `PYTHONPATH` set to the repository, which the Makefile fragment `mk/layout.mk` does for you. The tool paths are the variables `PYTHON`, `LCLAYOUT` and `LCLAYOUT_TIME_LIMIT` (300 s).
+`make layout` runs all of these for both cells in about 10 s, most of it in lclayout and in the row search of the finishing step, and `make layout-test` runs the tests in about 25 s. Both need `PYTHONPATH` set to the repository, which the Makefile fragment `mk/layout.mk` does for you. The tool paths are the variables `PYTHON`, `LCLAYOUT` and `LCLAYOUT_TIME_LIMIT` (300 s).
 
 ## Rule table
 
@@ -24,22 +24,37 @@ lclayout takes the channel type from the first letter of the model name and skip
 
 ## Grid
 
-The contacted gate pitch is 0.51 um, which is more than one 0.48 um site. The technology file therefore sets the gate pitch (`unit_cell_width`) to two sites, 0.96 um, and the routing grid to one site (`routing_grid_pitch_x` 480 nm, `grid_offset_x` 0). Gates then sit on even and source/drain contacts on odd multiples of 0.48 um, so every routing line of the slice is a multiple of 0.48 um, and the slice width, (columns + 1) x 0.96 um, is a whole number of sites. The finishing step places the first slice at x = 0.72 um, which moves every slice line onto a Metal2 track at 0.24 + 0.48 k um. A gate length above 0.58 um makes the pitch four sites, and the generator reads the longest `l*_um` key of `[device]` in `tech/sizing.toml`, so a longer pMOS gate is taken into account when its key appears.
+The contacted gate pitch is 0.51 um, but the slice's gate pitch (`unit_cell_width`) is set by the routing instead. Each gate contact carries a 0.30 um Metal1 pad, and a Metal1 wire on a source/drain column must pass that pad with M1.b to spare, so half the gate pitch must be more than 0.08 + 0.18 + 0.15 = 0.41 um. lclayout counts a node exactly at the spacing margin as a conflict, so the technology file sets the gate pitch to 0.83 um, with the routing grid (`routing_grid_pitch_x` and `grid_offset_x`) at half of it, 415 nm. Gates then sit on even and source/drain contacts on odd multiples of 415 nm, there is no routing column on the slice outline, and the slice is (columns + 1) x 0.83 um wide. The longest `l*_um` key of `[device]` in `tech/sizing.toml` raises the pitch when its contacted pitch is larger, in steps of 10 nm (0.83 um up to a gate length of 0.45 um).
+
+At this pitch, two pads on neighbouring columns would be closer than M1.b, and lclayout checks a via against the wires of other nets but never against their pads. The technology file therefore filters lclayout's routing graph so that pads occur only on a fixed set of positions:
+
+- source/drain contacts only on the row of each active farther from its gate contacts (y 0.63 um for nMOS and 3.15 um for pMOS), one contact per terminal
+- Via1 only on those contact positions and on the gate contact positions
+
+The slice's Metal2 is no longer on the 0.48 um tracks. Only the cell's pins are, and the finishing step draws those.
+
+Smaller pitches do not route as one piece. At 0.54 um and 0.60 um, lclayout either ran out of its 1,000 routing iterations or joined a net (COMMON, or the nMOS and pMOS halves of Y) only through its pin, so that its own LVS failed. At 0.82 um every vertical wire next to a gate pad sits exactly on the margin, and the slice routed only with split nets. A gate pitch near the contacted pitch would need gate pads narrower than M1.d allows, or the outputs routed on Metal3 by the finishing step.
 
 | Row item | y (um) | Set by |
 |---|---|---|
 | nMOS active | 0.48 to 0.98 | tap pSD top 0.18 plus pSD.j |
+| nMOS contact row | 0.63 | Cnt.c from the active bottom |
 | nMOS gate contact row | 1.20 | Cnt.e from the active |
 | middle Metal1 row | 1.89 | rows a pad pitch (0.48 um) apart |
 | pMOS gate contact row | 2.58 | Cnt.e from the active |
+| pMOS contact row | 3.15 | Cnt.c from the active top |
 | pMOS active | 2.80 to 3.30 | pMOS pSD top 3.60 minus pSD.i |
 | rail rows | 0 and 3.78 | where lclayout finds the supply terminals |
 
-Metal1 pads are 0.30 um square, so that a pad alone meets M1.d. Via1 pads on Metal2 are one wire wide, and the finishing step adds the M2.c1 end cap along the track.
+Metal1 pads are 0.30 um square, so that a pad alone meets M1.d. Via1 pads on Metal2 are one wire wide, and the finishing step adds the M2.c1 end cap along the column.
 
 ## Finishing
 
-The finishing step reads the slice's Activ, GatPoly, Cont, Metal1, Via1 and Metal2 and the Metal2 pin labels that lclayout writes. Each slice net gets its own Metal3 row on the 0.42 um tracks, chosen so that the Metal2 run from the net's pad along its track to the row clears every other net's Metal2 by M2.b, with the shortest runs preferred. A Via2 on a row next to the top or bottom edge, and a Metal3 strap end next to a cell side, takes its end cap sideways so that metal stays 0.105 um inside the edge.
+The finishing step reads the slice's Activ, GatPoly, Cont, Metal1, Via1 and Metal2 and the Metal2 pin labels that lclayout writes. It drops the slice's rails, because the row template draws them across the whole cell. Each slice net gets its own Metal3 row on the 0.42 um tracks, and the Metal2 run from the net's pad along its column to the row must clear every other net's Metal2 by M2.b and leave no notch in its own. A Via2 on a row next to the top or bottom edge, and a Metal3 strap end next to a cell side, takes its end cap sideways so that metal stays 0.105 um inside the edge. A Via2 next to both has no room for either cap, so VBN never takes an edge row and a signal pin with an edge row never sits on the last track.
+
+The slices alternate in orientation, so that neighbours meet with the same end column. Where that column can be shared, they overlap by one gate pitch and share its contact, pad and Metal2 run. A column can be shared when every shape that crosses it holds its own mirror image there, which joins only shapes of one net, and when the joined shapes near it keep every layer's spacing. The first slice is placed as far left as its Metal2 allows next to the bias tracks, both ways round, and the narrower cell is kept. Every slice shape keeps half its layer's spacing from the cell sides, and the cell is padded on the right to a whole number of 0.48 um sites.
+
+Of the row assignments, shortest total run first, the finishing step keeps the first one that leaves the signal pins room among the slices, trying at most 300 of them. Only when none does are pin tracks added on the right.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -49,16 +64,16 @@ The finishing step reads the slice's Activ, GatPoly, Cont, Metal1, Via1 and Meta
 | Y, Y_N | Metal2 | two adjacent free tracks among the slices, Y on the left |
 | VDD, VSS | Metal1 | rails of the row template |
 
-The signal pins take the pair of free tracks that gives the longest pins. When no pair is free among the slices, the pins go on tracks of their own right of the last slice.
+The signal pins take the pair of free tracks that gives the longest pins.
 
 klayout.db draws the following, which lclayout does not:
 
 - VBN and VBP Metal2 tracks and pins on the first two tracks
-- Metal2 end caps along the track at every Via1 of the slice
-- Metal2 runs from each slice pin pad along its track to the strap of its net
+- Metal2 end caps along the column at every Via1 of the slice
+- Metal2 runs from each slice pin pad along its column to the strap of its net
 - Metal3 straps and Via2 joining the nets of all slices
-- Metal2 pins with labels for the signal ports
-- tap strips, NWell, pSD, rails with their pins and labels, and the boundary (row template)
+- Metal2 pins with labels for the signal ports, on free tracks among the slices
+- tap strips, NWell, pSD, rails with their pins and labels, and the boundary (row template), in place of the slice's rails
 
 No cell of these two falls back to klayout.db drawing. The fallback list that `make fallback` writes gathers the `FALLBACK` entries of every Makefile fragment.
 
@@ -66,19 +81,25 @@ No cell of these two falls back to klayout.db drawing. The fallback list that `m
 
 | Cell | Nf | Slices | Width (um) | lclayout run (s) | Kit DRC | LVS | Abutment | LEF | Original |
 |---|---|---|---|---|---|---|---|---|---|
-| CML_BUF_1 | 2 | 2 x 5.76 um | 12.48 | 2.8 | clean | match | pass | pass | pass |
-| CML_BUF_2 | 4 | 4 x 5.76 um | 24.00 | 3.8 | clean | match | pass | pass | pass |
+| CML_BUF_1 | 2 | 2 x 4.98 um, overlapping by 0.83 um | 9.60 | 2.4 | clean | match | pass | pass | pass |
+| CML_BUF_2 | 4 | 4 x 4.98 um, overlapping by 0.83 um | 17.76 | 2.3 | clean | match | pass | pass | pass |
 
-signoff's extraction (`--only pex`) also passes, with 18.6 fF of wiring capacitance in CML_BUF_1 and 42.7 fF in CML_BUF_2. The run times are for a slice with its stored placement. A fresh placement search takes about the same time, but it can return a mirrored placement, which is why the placements are committed. The kit DRC is `run_drc.py --no_density` (all rules but antennas and density), and the other columns are `signoff run build/h1.toml --only drc,lvs,abutment,lef,original` with the LEF that `swingport/lef.py` writes to `build/lef/`.
+The cells were 12.48 um and 24.00 um wide on the earlier grid of two sites (0.96 um), where every slice line fell on a Metal2 track. signoff's extraction (`--only pex`) also passes, with 14.1 fF of wiring capacitance in CML_BUF_1 and 30.3 fF in CML_BUF_2 (18.6 fF and 42.7 fF before). The run times are for a slice with its stored placement. A fresh placement search takes about the same time, but it can return a mirrored placement, which is why the placements are committed. The kit DRC is `run_drc.py --no_density` (all rules but antennas and density), and the other columns are `signoff run CONFIG --only drc,lvs,abutment,lef,original,pex` with the LEF that `swingport/lef.py` writes to `build/lef/`.
+
+When a cell netlist gains or loses a device, the stored placement no longer matches, and lclayout stops with "Placement for some transistors is not defined". Delete `cells/placements/CELL_slice.json`, run `make layout` to search again, and commit the new file. The flow was also run on two trial variants of the netlists, built under `build/`, one without the level device (7.68 um and 14.40 um) and one with a 0.50 um pMOS gate (10.08 um and 18.72 um), each with a fresh placement, and both passed the signoff checks above except pex, which was not run.
 
 ### DRC runs
 
 1. A first slice (five devices) with square 0.29 um Via1 pads on Metal2 gave two M2.b errors between pads on neighbouring tracks, 0.206 um apart on a diagonal. lclayout checks Via1 against Metal2 nodes only, so it misses pad-to-pad spacing. The technology file now draws one-wire-wide Via1 pads and keeps room for the end cap, which the finishing step adds.
 2. The next run was clean in DRC, but signoff's LVS found VDD and VSS unconnected, because the routing grid had no row inside the rails and lclayout had no supply terminal to route to. lclayout's own LVS did not see it. The rows at 0 and 3.78 um fixed it.
 3. With the cell netlists (six devices, with the level device MS), the kit DRC was clean for both cells, and signoff's abutment check gave six M3.b errors where Metal3 strap ends came within 0.095 um of a cell side. Strap ends next to a side now take their end cap on the top and bottom, and the next run passed every check above.
+4. A first slice on the 0.83 um grid gave M1.b errors between a contact pad on the row next to the gate and the gate pad of the next column (0.135 um apart on a diagonal), and between a Via1 pad and a contact pad on neighbouring columns. The technology file now keeps pads on their positions (see Grid). Its next run gave Cnt.b errors, because lclayout had put a second contact on the near row of one terminal, which the same filter now prevents.
+5. signoff's abutment check then found M2.b and M3.b errors where a signal pin on the last track had its strap on the top row, so that neither the Via2's Metal2 nor its Metal3 had room for an end cap. Such pins now move off the last track, or the cell gains a site.
+6. The variant without the level device gave an M2.b notch where a run's sideways end cap faced a horizontal Metal2 wire of its own net. Runs are now checked for notches as well.
 
 ## Workarounds in lclayout 0.0.18
 
 - It returns the placed transistors as a set ordered by object identity, so the routing of a stored placement changed from run to run. The generated technology file replaces `Cell.get_transistor_locations` with a version in position order, and `swingport/slice.py` also fixes `PYTHONHASHSEED`.
+- It checks a via against the wires of other nets but not against their pads (see Grid). The generated technology file replaces `create_routing_graph_base_v2` in `lclayout.router` with a version that drops the Via1 and diffusion contact edges off the pad positions.
 - Its minimum-area fixer reports an unsatisfiable problem for the Metal2 pads, which are meant to be short, and then leaves them. The finishing step grows every pad's run to M2.d, and the kit DRC judges the rest.
 - Its own LVS passes a slice whose supplies are not routed (see the second DRC run above), so only signoff's LVS is trusted.
