@@ -85,10 +85,10 @@ A second review of the plan, made by reading the plan and the specification, rai
      - The swing reference is a copy of IREF through rppd, which does not depend on VBN, so the amplifier sees the whole swing as drive when VBN is low. All 16 start-up runs of the built cell start (100 ns and 10 us ramps, IREF with VDD or 5 us after it, VBN held at ground and released, offsets of +5 and -5 mV).
      - Fixed. The ``startup_tracking`` row runs a pMOS IREF source, a 100 ns ramp and VBN held at ground for 2 us, at tt and ss. Its offset runs stay in ``benches/review_cases.toml``, because signoff's extracted netlist cannot take an offset source.
    * - 3
-     - The pMOS load saturates near the swing. Its small-signal resistance is 3.6 times its large-signal one, so with 9.4% less load current the swing of CML_BUF_1 falls to 0.292 V at tt and 0.324 V at ss. A longer load gate gains 10 to 25 mV and drives VBP out of the loop's range at ss.
+     - The pMOS load saturates near the swing. Its small-signal resistance is 3.6 times its large-signal one, so with 9.4% less load current the swing of CML_BUF_1 falls to 0.296 V at tt and 0.329 V at ss (``make bias-dc``). A longer load gate gains 10 to 25 mV and drives VBP out of the loop's range at ss.
      - None yet. It needs a mostly linear load, a smaller dV or a higher VDD, which the device study must weigh.
      - Still open: the ``bias_swing_tail_one_sigma_low`` row fails and stands in ``signoff/pending``.
    * - 4
      - A one-level VBP replica leaves two-level paths at 0.28 to 0.33 V of swing at tt. A tallest-stack replica alone moves the error to one-level paths, which then swing 0.49 V at tt and 0.65 V at ss.
-     - The VBP replica is the tallest stack, and the buffers carry a level device (an nMOS with its gate at VDD between tail and pair), so that CML_BUF_1 runs at 50.0 uA and swings 0.390 V at tt. Stacked cells need a level device in every shallow path.
+     - The VBP replica is the tallest stack, and the buffers carry a level device (an nMOS with its gate at VDD between tail and pair), so that CML_BUF_1 runs at 49.6 uA and swings 0.400 V at tt (``make bias-dc``). Stacked cells need a level device in every shallow path.
      - Fixed for the buffers by the ``bias_j`` and ``bias_swing`` rows. Not built yet for the stacked cells: ``mission:cell:CML_AND2`` and the other stacked cells.

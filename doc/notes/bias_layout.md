@@ -47,13 +47,13 @@ Other signal ports, in a netlist that has them, take the next tracks in port ord
 
 ## Result for the current schematic
 
-The schematic of 31 devices (66 fingers and two rppd of l = 15.48 um) gives a cell of 261 sites, 125.28 um wide. Both rppd, the two 8 um tail devices and the 2 um nMOS capacitor fill the lower row (258 sites), while the pMOS row needs about 120 sites, so the pMOS row sits over the right part of the cell and every gate tied to VDD reaches the rail directly. Eight Metal3 tracks carry the remaining nets.
+The schematic of 31 devices (72 MOS fingers and two rppd of l = 15.48 um) gives a cell of 184 sites, 88.32 um wide (`make build/gds/CML_BIAS.gds`). The matched stacks and both rppd fill 144 sites of the lower row, and the drawer adds 4 sites for the pins and the rail tap, so about 180 sites is the floor for this schematic. The compensation capacitors sit in the pMOS row, which has room. All eight Metal3 tracks carry nets, and the routing depends on the order of the device lines, which the netlist keeps grouped by loop.
 
-| Check (build/h2.toml) | Result |
+| Check (signoff/cml.toml) | Result |
 |---|---|
 | drc | no violation |
 | lvs | 31 devices and 5 ports match |
-| abutment | no violation on 15 junctions in 7 rows |
+| abutment | no violation |
 | lef | size, pins and cover pass |
 | original | differs from all 168 kit cells |
 

@@ -1,24 +1,26 @@
 # Review cases 2 to 4
 
-These notes record what the second review's cases showed in simulation, and what was changed in CML_BIAS and the buffers because of them. Every figure comes from the decks in benches/ on the kit's PSP models, at the corners of the specification (tt: 1.20 V, 25 C, typical resistors; ss: 1.08 V, 125 C, wcs resistors and capacitors). IREF is 50 uA and dV is 0.40 V, both from the sizing table. You can rerun every case with `make review-cases`, which takes about two minutes and prints one line per run.
+These notes record what the second review's cases showed in simulation, and what was changed in CML_BIAS and the buffers because of them. Every figure comes from the decks in benches/ on the kit's PSP models, at the corners of the specification (tt: 1.20 V, 25 C, typical resistors; ss: 1.08 V, 125 C, wcs resistors and capacitors). IREF is 50 uA and dV is 0.40 V, both from the sizing table. You can rerun every case with `make review-cases`, which takes about two minutes and prints one line per run, and the DC figures of the bias with `make bias-dc`. The figures below are from both runs on the CML_BIAS netlist that is drawn 184 sites (88.32 um) wide.
 
 ## The bias as built
 
 CML_BIAS holds three matched two-finger stacks of tail, lower and upper device with the upper gates at VDD, and one replica half cell. IREF enters a diode-connected stack, and a second stack with the same gate voltage draws a copy of IREF through an rppd from VDD. Its top is the swing reference VREF, at VDD minus dV. The VBN amplifier drives the tail of a third stack, which is fed from VDD through an rppd that matches the reference resistor, until the stack's top equals VREF. The stack then carries IREF with its top at VDD minus dV, which is the plan's condition. The VBP amplifier drives the load gate of a replica of the tallest stack under one load until its output equals VREF. Both amplifiers take their tail current from the IREF stack, not from VBN.
 
+Each loop's dominant pole is its output net, which carries a gate capacitor (five fingers of l = 2.4 um on VBN, seven on VBP). The margin is set mostly by that capacitor against the gate capacitance of the amplifier's own mirror, because both poles move with the amplifier's current. The tail current therefore costs little margin, so the tails are short (l = 0.5 um, 18 and 20 uA at tt), and the mirror of the VBN amplifier is kept small (l = 0.5 um). Both capacitors sit in the pMOS row, which has room, while the nMOS row sets the width. The VBN capacitor is a pMOS with its gate at VSS and its channel on VBN, so that VBN stays referred to VSS as the tails are.
+
 The buffers carry one more device per slice than the plan lists: a level device with its gate at VDD between the tail and the pair. It gives the buffer's tail the V_DS of the tallest stack, so that the buffer runs at the replica's current (case 4).
 
 | Run | Corner | Figure | Value |
 |---|---|---|---|
-| bias_dc.cir | tt | tail current of CML_BUF_1, J | 50.04 uA, 0.0500 mA/um (+0.1%) |
-| bias_dc.cir | tt | swing, high and low level | 0.390 V, 1.199 V and 0.809 V |
-| bias_dc.cir | ss | tail current of CML_BUF_1, J | 48.24 uA, 0.0482 mA/um (-3.5%) |
-| bias_dc.cir | ss | swing, high and low level | 0.427 V, 1.078 V and 0.651 V |
-| bias_dc.cir | ss | VDD minus VREF | 0.439 V (rppd at wcs and 125 C, with an ideal IREF) |
-| bias_loop.cir | tt, ss | phase margin of the VBN loop with 1 and 64 buffers | 70 and 78 degrees at tt, 81 and 86 at ss |
-| bias_loop.cir | tt, ss | phase margin of the VBP loop with 1 and 64 buffers | 75 and 85 degrees at tt, 80 and 86 at ss |
+| bias_dc.sp (`make bias-dc`) | tt | tail current of CML_BUF_1, J | 49.63 uA, 0.0496 mA/um (-0.7%) |
+| bias_dc.sp (`make bias-dc`) | tt | swing, high and low level | 0.400 V, 1.199 V and 0.800 V |
+| bias_dc.sp (`make bias-dc`) | ss | tail current of CML_BUF_1, J | 47.80 uA, 0.0478 mA/um (-4.4%) |
+| bias_dc.sp (`make bias-dc`) | ss | swing, high and low level | 0.438 V, 1.078 V and 0.640 V |
+| bias_dc.sp (`make bias-dc`) | ss | VDD minus VREF | 0.439 V (rppd at wcs and 125 C, with an ideal IREF) |
+| bias_loop.cir (loop-vbn) | tt, ss | phase margin of the VBN loop with 1 and 64 buffers | 68 and 78 degrees at tt, 83 and 87 at ss |
+| bias_loop.cir (loop-vbp) | tt, ss | phase margin of the VBP loop with 1 and 64 buffers | 71 and 84 degrees at tt, 79 and 86 at ss |
 
-The loop figures are from the schematic, with the loop opened at the replica's tail or load gate. The ss shortfall of J comes from the IREF copy (-1.9%, because the diode stack's top sits 0.2 V above VREF) and from the VBN amplifier's finite gain near the top of its output range (8 mV at the replica's top).
+The loop figures are from the schematic, with the loop opened at the replica's tail or load gate. The ss shortfall of J comes from the IREF copy (-1.9%, because the diode stack's top sits 0.2 V above VREF) and from the VBN amplifier's finite gain near the top of its output range (11 mV at the replica's top in the operating point of bias_dc.sp). At ss the short tail of the VBN amplifier runs in triode (0.07 V across it, 7.8 uA), which lowers the loop gain (24 dB at ss, 31 dB at tt) but does not affect the start-up.
 
 ## Case 1
 
@@ -33,10 +35,10 @@ Deck startup_planned.cir holds the VBN half of the planned bias: the replica fed
 | planned, amplifier reaching ground | +5 mV | 0.746 V | 47.4 uA |
 | planned, amplifier reaching ground | -5 mV | 0.259 V in all four runs | 17 nA |
 | planned, five-transistor amplifier, either tail | either sign | 0.745 to 0.748 V | 47.1 to 47.9 uA |
-| built CML_BIAS, 16 runs | +5 mV | 0.748 V | 47.9 to 48.1 uA |
-| built CML_BIAS, 16 runs | -5 mV | 0.743 V | 46.7 to 46.9 uA |
+| built CML_BIAS, 16 runs | +5 mV | 0.746 V | 47.3 to 48.1 uA |
+| built CML_BIAS, 16 runs | -5 mV | 0.742 V | 46.1 to 46.9 uA |
 
-The pMOS source delivers about 47.3 uA at tt (isupplied in bias_startup.cir, a 0 V source in series with the IREF pin), so 47 to 48 uA is the started state. The built cell's runs read the buffer's tail through a 0 V source in its ground, because signoff's extracted netlist has no device names to probe. The planned loop does have a stable off state once its amplifier can pull VBN to ground, as a full output stage does. The five-transistor amplifier escapes only because its output cannot fall below its tail node, which sits at about 0.6 V when both inputs are at VDD.
+The pMOS source delivers about 47.3 uA at tt (isupplied in bias_startup.cir, a 0 V source in series with the IREF pin), so 46 to 48 uA is the started state. The built cell's runs read the buffer's tail through a 0 V source in its ground, because signoff's extracted netlist has no device names to probe. The planned loop does have a stable off state once its amplifier can pull VBN to ground, as a full output stage does. The five-transistor amplifier escapes only because its output cannot fall below its tail node, which sits at about 0.6 V when both inputs are at VDD.
 
 Verdict: fixed. The built reference is a copy of IREF and no longer depends on VBN. With VBN at ground the replica's top sits at VDD and VREF at VDD minus dV, so the amplifier sees 0.4 V of drive against a few mV of offset. No start-up device is needed.
 
@@ -46,12 +48,12 @@ Deck load_finger.cir places one load finger at the VBP that CML_BIAS chooses, wi
 
 | Figure | tt | ss |
 |---|---|---|
-| VBP from CML_BIAS | 0.368 V | 0.211 V |
-| large-signal resistance of one finger at VDD minus VREF | 16.0 kOhm | 18.3 kOhm |
-| small-signal resistance at the same point | 57.8 kOhm | 66.5 kOhm |
-| buffer swing, nominal | 0.390 V | 0.427 V |
-| buffer swing, 9.4% less load current | 0.292 V | 0.324 V |
-| the same with a resistor load | 0.354 V | 0.387 V |
+| VBP from CML_BIAS | 0.371 V | 0.215 V |
+| large-signal resistance of one finger at VDD minus VREF | 16.2 kOhm | 18.6 kOhm |
+| small-signal resistance at the same point | 59.0 kOhm | 68.0 kOhm |
+| buffer swing, nominal | 0.400 V | 0.438 V |
+| buffer swing, 9.4% less load current | 0.296 V | 0.329 V |
+| the same with a resistor load | 0.362 V | 0.397 V |
 | load L 0.20 um: VBP, swing at 9.4% less | 0.280 V, 0.302 V | 0.097 V, 0.337 V |
 | load L 0.25 um: VBP, swing at 9.4% less | 0.230 V, 0.311 V | 0.031 V, 0.348 V |
 
@@ -63,10 +65,10 @@ Deck stack_swing.cir feeds two sets of cells from the VBN of CML_BIAS. One set r
 
 | Path | Tail current tt, ss | Swing, tallest replica, tt and ss | Swing, one-level replica, tt and ss |
 |---|---|---|---|
-| CML_BUF_1 as built | 50.0, 48.2 uA | 0.390, 0.427 V | 0.322, 0.281 V |
-| buffer as planned | 53.2, 55.0 uA | 0.487, 0.654 V | 0.391, 0.416 V |
-| AND2, A = B = 1 (two levels) | 50.4, 50.1 uA | 0.333, 0.346 V | 0.281, 0.237 V |
-| AND2, A = 0, B = 1 (two levels) | 50.2, 49.2 uA | 0.397, 0.460 V | 0.326, 0.296 V |
-| AND2, B = 0 (one level) | 53.1 to 53.2, 53.8 to 54.6 uA | 0.492 to 0.498, 0.670 to 0.700 V | 0.394 to 0.397, 0.425 to 0.439 V |
+| CML_BUF_1 as built | 49.6, 47.8 uA | 0.400, 0.438 V | 0.322, 0.282 V |
+| buffer as planned | 52.7, 54.3 uA | 0.498, 0.662 V | 0.391, 0.416 V |
+| AND2, A = B = 1 (two levels) | 50.0, 49.6 uA | 0.340, 0.354 V | 0.282, 0.238 V |
+| AND2, A = 0, B = 1 (two levels) | 49.8, 48.7 uA | 0.406, 0.471 V | 0.327, 0.297 V |
+| AND2, B = 0 (one level) | 52.6 to 52.7, 53.0 to 53.8 uA | 0.504 to 0.510, 0.678 to 0.707 V | 0.394 to 0.397, 0.425 to 0.439 V |
 
-Verdict: fixed for the buffers, still open for stacked cells. The case holds and is larger than the review expected, because the load of case 3 turns a 6% current difference at tt (13% at ss) into 25% (50%) of swing. With a one-level replica the two-level paths swing 0.28 to 0.33 V at tt. The suggested replica alone moves the error to the one-level paths (0.487 V at tt and 0.654 V at ss for the planned buffer). The built bias therefore uses the tallest-stack replica, and the buffers carry a level device, which puts CML_BUF_1 at 50.0 uA and 0.390 V. Stacked cells need the same treatment in every shallow path (in the AND2, a level device in the B_N branch), or their one-level states will swing 0.49 to 0.70 V. The AND2 with A = B = 1 still swings 0.333 V at tt, below the band, because about 3% of its tail leaks through the B_N device into Y (as in DR1) and the load of case 3 enlarges the effect.
+Verdict: fixed for the buffers, still open for stacked cells. The case holds and is larger than the review expected, because the load of case 3 turns a 6% current difference at tt (14% at ss) into 25% (51%) of swing. With a one-level replica the two-level paths swing 0.28 to 0.33 V at tt. The suggested replica alone moves the error to the one-level paths (0.498 V at tt and 0.662 V at ss for the planned buffer). The built bias therefore uses the tallest-stack replica, and the buffers carry a level device, which puts CML_BUF_1 at 49.6 uA and 0.400 V. Stacked cells need the same treatment in every shallow path (in the AND2, a level device in the B_N branch), or their one-level states will swing 0.50 to 0.71 V. The AND2 with A = B = 1 still swings only 0.340 V at tt, on the lower edge of the band, because about 3% of its tail leaks through the B_N device into Y (as in DR1) and the load of case 3 enlarges the effect.
