@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from swingport import rules as rule_table
+from swingport import spice
 from swingport import template
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd"}
@@ -74,16 +75,8 @@ class Netlist:
     path: str = ""
 
 
-_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
-           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*")
-
-
 def spice_number(word):
-    match = _NUMBER.fullmatch(word.strip().lower())
-    if not match:
-        raise ValueError(f"'{word}' is not a number")
-    return float(match.group(1)) * _SCALES.get(match.group(2) or "", 1.0)
+    return spice.number(word)
 
 
 _TOKEN = re.compile(r"(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?(?:meg|mil|[tgkmunpf])?[a-z]*)")
@@ -134,19 +127,10 @@ def _parameters(number, line, constants, where):
 
 
 def _logical_lines(text):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = re.split(r"\s[$;]", raw)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise DrawError(f"line {number}: continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
-            continue
-        lines.append((number, stripped))
-    return lines
+    try:
+        return spice.logical_lines(text)
+    except ValueError as error:
+        raise DrawError(str(error)) from None
 
 
 def read_netlist(path, cell=None):

@@ -8,6 +8,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from swingport import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "tech" / "sizing.toml"
 LIMITS = ROOT / "signoff" / "cml.limits.toml"
@@ -22,7 +24,6 @@ TIMEOUT_S = 300
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASUREMENT = re.compile(rf"^\s*([a-z][a-z0-9_]*)\s*=\s*({NUMBER}|[-+]?nan|[-+]?inf)\s*$", re.IGNORECASE)
-DEVICE = re.compile(r"^(?P<name>\S+)\s+(?P<body>.*)$")
 
 # ngspice reports these and still exits 0
 FAILURES = [
@@ -261,18 +262,10 @@ def read_subckt(path, name):
     except OSError as error:
         raise SimError(f"cannot read netlist {path}: {error.strerror}") from None
 
-    # Join continuation lines and drop comments
-    logical = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not logical:
-                raise SimError(f"{path}:{number}: continuation with nothing to continue")
-            logical[-1] = (logical[-1][0], logical[-1][1] + " " + stripped[1:])
-        else:
-            logical.append((number, stripped))
+    try:
+        logical = spice.logical_lines(text)
+    except ValueError as error:
+        raise SimError(f"{path}: {error}") from None
 
     ports, devices, inside, closed = None, [], False, False
     for number, line in logical:
@@ -326,14 +319,8 @@ def _device(path, number, words):
     return {"name": words[0], "nodes": nodes, "model": model, "params": values, "line": number}
 
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-
-
 def spice_number(text):
-    match = re.fullmatch(rf"({NUMBER})(meg|[fpnumkgt])?", text.strip().lower())
-    if not match:
-        raise ValueError(text)
-    return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
+    return spice.number(text)
 
 
 def load_runs(path):

@@ -2,13 +2,14 @@
 import argparse
 import json
 import os
-import re
 import subprocess
 import sys
 import tempfile
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from swingport import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -17,7 +18,6 @@ OUTPUT_DIR = ROOT / "build" / "lclayout"
 LCLAYOUT_PYTHON = Path(os.environ.get("LCLAYOUT_PYTHON", ROOT / ".venv-lclayout" / "bin" / "python"))
 READER_TIMEOUT_S = 60
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 CHANNELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 
@@ -40,25 +40,10 @@ class Device:
 
 
 def spice_number(text, where):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
-    if not match:
-        raise NetlistError(f"{where}: cannot read the value {text!r}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise NetlistError("continuation line before any statement")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
+    try:
+        return spice.number(text)
+    except ValueError:
+        raise NetlistError(f"{where}: cannot read the value {text!r}") from None
 
 
 def read_cell(path, cell):
@@ -68,8 +53,12 @@ def read_cell(path, cell):
         text = path.read_text()
     except OSError as error:
         raise NetlistError(f"no netlist for cell {cell}: cannot read {path}: {error.strerror}") from None
+    try:
+        lines = spice.logical_lines(text)
+    except ValueError as error:
+        raise NetlistError(f"{path}: {error}") from None
     ports, devices, inside = None, [], False
-    for line in logical_lines(text):
+    for _, line in lines:
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":

@@ -1,0 +1,30 @@
+# SPICE netlist text
+import re
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
+          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*")
+
+
+def number(word):
+    """A SPICE number with its scale; letters after the scale are a unit and are ignored."""
+    match = NUMBER.fullmatch(word.strip().lower())
+    if not match:
+        raise ValueError(f"'{word}' is not a number")
+    return float(match.group(1)) * SCALES.get(match.group(2) or "", 1.0)
+
+
+def logical_lines(text):
+    """Statements as (first line number, text), with continuations joined and comments dropped."""
+    lines = []
+    for line_number, raw in enumerate(text.splitlines(), start=1):
+        stripped = re.split(r"\s[$;]", raw)[0].strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise ValueError(f"line {line_number}: continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:].strip())
+            continue
+        lines.append((line_number, stripped))
+    return lines

@@ -1,0 +1,30 @@
+# SPICE text reader tests
+import pytest
+
+from swingport import spice
+
+
+@pytest.mark.parametrize("word, value", [("0.5u", 0.5e-6), ("15.48um", 15.48e-6), ("2meg", 2e6),
+                                         ("3", 3.0), ("-1.5e-3", -1.5e-3), ("10mil", 254e-6)])
+def test_numbers_with_scales(word, value):
+    print(f"reading {word}")
+    assert spice.number(word) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("word", ["two", "", "u5", "1.2.3"])
+def test_garbled_number_fails(word):
+    print(f"{word!r} must fail")
+    with pytest.raises(ValueError):
+        spice.number(word)
+
+
+def test_continuations_and_comments():
+    print("continuations join, comments and blank lines drop, a $ inside a word stays")
+    text = "* title\nXM1 a b\n+ c d model w=1u $ finger\n\nR$1 a b 1k ; note\n"
+    assert spice.logical_lines(text) == [(2, "XM1 a b c d model w=1u"), (5, "R$1 a b 1k")]
+
+
+def test_continuation_first_fails():
+    print("a continuation before any statement must fail")
+    with pytest.raises(ValueError, match="line 1"):
+        spice.logical_lines("+ a b\n")
