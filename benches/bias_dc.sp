@@ -1,6 +1,6 @@
 * CML_BIAS DC testbench
 * IREF is nf x Wf x J of CML_BIAS and dV is the swing, both from tech/sizing.toml
-.param dv=0.4 iref=50u
+.param dv=0.4 iref=60u
 * Tail mismatch sigma of a three-finger tail (design review, DR9)
 .param shortfall=0.094
 

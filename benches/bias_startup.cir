@@ -1,6 +1,6 @@
 * CML_BIAS start-up testbench
 * Defaults for sign-off; a run table gives its own values, which come later and win
-.param dv=0.4 iref=50u tramp=100n tdelay=0 thold=2u tsettle=3u hold=1
+.param dv=0.4 iref=60u tramp=100n tdelay=0 thold=2u tsettle=3u hold=1
 
 * Supply ramp and a pMOS reference source from VDD
 VDD vdd 0 pwl(0 0 {tramp} {vdd})

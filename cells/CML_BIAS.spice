@@ -12,7 +12,7 @@ XDT dn1 IREF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
 XCU VREF VDD cn2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
 XCL cn2 VDD cn1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
 XCT cn1 IREF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
-XRC VDD VREF VSS rppd w=0.5u l=15.48u m=1 b=0
+XRC VDD VREF VSS rppd w=0.5u l=12.85u m=1 b=0
 
 * VBP replica, tallest stack under one load
 XPL ptop VBP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=2
@@ -38,7 +38,7 @@ XPA9 ps IREF VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XNU ntop VDD nn2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
 XNL nn2 VDD nn1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
 XNT nn1 VBN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
-XRN VDD ntop VSS rppd w=0.5u l=15.48u m=1 b=0
+XRN VDD ntop VSS rppd w=0.5u l=12.85u m=1 b=0
 
 * Gate capacitance on VBN, referred to VSS as the tails are. It is a pMOS
 * with its gate at VSS and its channel on VBN, because the nMOS row sets

@@ -15,8 +15,8 @@ This table follows each finding of the plan's design review to the fix that swin
    * - DR1
      - high
      - Two-level stacks do not steer or hold at a 0.3 V swing: a stacked AND2 misroutes 12.6% of its tail at tt and 16.2% at ss, and a latch follows D during hold.
-     - dV is 0.40 V and J is 0.05 mA/um, both provisional in ``tech/sizing.toml`` until the device study chooses them under the steering, saturation and hold criteria.
-     - Pending: ``mission:study:device`` and ``mission:bench:steering``.
+     - The device study chose J = 0.06 mA/um, the fastest density at ss at which a pair driven by a real stage steers at least 97% and J stays within 10% over the cells' own input levels (97.6% and 5.9% at ss). dV stays 0.40 V, provisional, until the operating-point work chooses it under mismatch and latch hold.
+     - For J: the device study (``make study``, ``doc/device_study.rst``, ``study/chain.csv``), with ``tests/test_study.py`` re-simulating one chain point. Pending: ``mission:study:device`` (dV, load, hold) and ``mission:bench:steering``.
    * - DR2
      - high
      - Gate-grounded pMOS loads do not hold the swing across corners (one finger is 3.0 kOhm at ff, -40 C and 7.8 kOhm at ss, 125 C).
@@ -85,10 +85,10 @@ A second review of the plan, made by reading the plan and the specification, rai
      - The swing reference is a copy of IREF through rppd, which does not depend on VBN, so the amplifier sees the whole swing as drive when VBN is low. All 16 start-up runs of the built cell start (100 ns and 10 us ramps, IREF with VDD or 5 us after it, VBN held at ground and released, offsets of +5 and -5 mV).
      - Fixed. The ``startup_tracking`` row runs a pMOS IREF source, a 100 ns ramp and VBN held at ground for 2 us, at tt and ss. Its offset runs stay in ``benches/review_cases.toml``, because signoff's extracted netlist cannot take an offset source.
    * - 3
-     - The pMOS load saturates near the swing. Its small-signal resistance is 3.6 times its large-signal one, so with 9.4% less load current the swing of CML_BUF_1 falls to 0.296 V at tt and 0.329 V at ss (``make bias-dc``). A longer load gate gains 10 to 25 mV and drives VBP out of the loop's range at ss.
+     - The pMOS load saturates near the swing. Its small-signal resistance is 3.6 times its large-signal one, so with 9.4% less load current the swing of CML_BUF_1 falls to 0.303 V at tt and 0.332 V at ss (``make bias-dc`` at J 0.06 mA/um; 0.296 and 0.329 V at the earlier 0.05). A longer load gate gains 10 to 25 mV and drives VBP out of the loop's range at ss.
      - None yet. It needs a mostly linear load, a smaller dV or a higher VDD, which the device study must weigh.
      - Still open: the ``bias_swing_tail_one_sigma_low`` row fails and stands in ``signoff/pending``.
    * - 4
      - A one-level VBP replica leaves two-level paths at 0.28 to 0.33 V of swing at tt. A tallest-stack replica alone moves the error to one-level paths, which then swing 0.49 V at tt and 0.65 V at ss.
-     - The VBP replica is the tallest stack, and the buffers carry a level device (an nMOS with its gate at VDD between tail and pair), so that CML_BUF_1 runs at 49.6 uA and swings 0.400 V at tt (``make bias-dc``). Stacked cells need a level device in every shallow path.
+     - The VBP replica is the tallest stack, and the buffers carry a level device (an nMOS with its gate at VDD between tail and pair), so that CML_BUF_1 runs at 59.1 uA and swings 0.400 V at tt (``make bias-dc`` at J 0.06 mA/um). Stacked cells need a level device in every shallow path.
      - Fixed for the buffers by the ``bias_j`` and ``bias_swing`` rows. Not built yet for the stacked cells: ``mission:cell:CML_AND2`` and the other stacked cells.

@@ -189,7 +189,7 @@ def test_tail_ratio_catches_a_lost_finger(tmp_path):
      "XNT: a replica device must be at L"),
     ("XPT pn1 VBN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2", "XPT pn1 VBN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1",
      "XPT: a replica device must be at L"),
-    ("XRN VDD ntop VSS rppd w=0.5u l=15.48u", "XRN VDD ntop VSS rppd w=0.5u l=15.5u", "differ"),
+    ("XRN VDD ntop VSS rppd w=0.5u l=12.85u", "XRN VDD ntop VSS rppd w=0.5u l=12.9u", "differ"),
     ("XNA5 ns IREF VSS VSS sg13_lv_nmos w=0.5u", "XNA5 ns IREF VSS VSS sg13_lv_nmos w=0.55u", "XNA5: w 0.55 um is not Wf"),
     ("XNA3 na na VDD VDD sg13_lv_pmos", "XNA3 na na VDD VSS sg13_lv_pmos", "XNA3: body on VSS"),
 ])

@@ -1,0 +1,2 @@
+[library]
+levels = {Y = ["vdd - 0.34", "vdd - x"]}

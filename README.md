@@ -14,9 +14,9 @@ Layouts are generated, never drawn by hand. lclayout places and routes one unit 
 | CML_BUF_1 | Y = A, tail 2 x Wf x J | A, A_N, Y, Y_N, VBN, VBP, VDD, VSS |
 | CML_BUF_2 | Y = A, twice the tail fingers of CML_BUF_1 | A, A_N, Y, Y_N, VBN, VBP, VDD, VSS |
 
-Each buffer carries a level device, an nMOS with its gate at VDD between the tail and the pair, so that its tail sees the V_DS of the tallest stack, which the bias replicas copy. The block sources IREF = nf x Wf x J = 50 uA into CML_BIAS from VDD. The IREF pin sits at about 0.75 V at tt and 0.81 V at ss with 45 uA flowing (runs of `benches/bias_startup.cir`), so at the slow corner the source must deliver its current with only about 0.27 V across it.
+Each buffer carries a level device, an nMOS with its gate at VDD between the tail and the pair, so that its tail sees the V_DS of the tallest stack, which the bias replicas copy. The block sources IREF = nf x Wf x J = 60 uA into CML_BIAS from VDD. The IREF pin sits at about 0.77 V at tt and 0.79 V at ss, where the start-up bench's four-finger pMOS source delivers only 55 and 43 uA (runs of `benches/bias_startup.cir`), so at the slow corner the source must deliver its current with only about 0.29 V across it.
 
-The other cells of the plan, the routed block, the Liberty and Verilog views and the device study are not built yet. `signoff/pending` lists each of them.
+The device study (`doc/device_study.rst`) measured the kit's lv devices and the buffer's energy per bit, and fixed J. The other cells of the plan, the routed block and the Liberty and Verilog views are not built yet, and dV, the load and the bias device sizes are still provisional. `signoff/pending` lists each of them.
 
 ## Getting started
 
@@ -29,7 +29,7 @@ make test     # build, run the project's tests, then the sign-off
 
 `make` creates two environments. `.venv` holds the project's own code with KLayout 0.30. `.venv-lclayout` holds lclayout 0.0.18 with KLayout 0.29, because lclayout 0.0.18 crashes in notch filling with KLayout 0.30. The finished layouts go to `build/gds/` and the abstracts to `build/lef/`. After a change that moves a cell, run `make views` and commit `lef/`, since the sign-off compares the committed LEF with the rebuilt one.
 
-`make layout-scan` checks every layout and committed LEF for the row height, whole sites, the VBN and VBP tracks and the true and complement pin pairs. `make bias-dc` runs the CML_BIAS DC test on the schematic at tt and ss, and `make review-cases` reruns the simulations behind the design review's second set of cases.
+`make layout-scan` checks every layout and committed LEF for the row height, whole sites, the VBN and VBP tracks and the true and complement pin pairs. `make bias-dc` runs the CML_BIAS DC test on the schematic at tt and ss, and `make review-cases` reruns the simulations behind the design review's second set of cases. `make study` reruns the device study and rewrites `study/` (about half an hour on 8 cores, not part of CI); `tests/test_study.py` re-simulates one point of each kind and compares it with the committed CSV files.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. It prints each stage's wall time.
 
@@ -55,5 +55,6 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 | benches/ | ngspice decks |
 | signoff/ | cml.toml, the locked cml.limits.toml, and pending |
 | lef/ | committed LEF abstracts |
-| doc/ | design review table and notes |
+| study/ | the device study's CSV data and plots, written by `make study` |
+| doc/ | design review table, device study and notes |
 | tests/ | pytest tests, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (patches) |

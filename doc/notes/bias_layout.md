@@ -47,7 +47,7 @@ Other signal ports, in a netlist that has them, take the next tracks in port ord
 
 ## Result for the current schematic
 
-The schematic of 31 devices (72 MOS fingers and two rppd of l = 15.48 um) gives a cell of 184 sites, 88.32 um wide (`make build/gds/CML_BIAS.gds`). The matched stacks and both rppd fill 144 sites of the lower row, and the drawer adds 4 sites for the pins and the rail tap, so about 180 sites is the floor for this schematic. The compensation capacitors sit in the pMOS row, which has room. All eight Metal3 tracks carry nets, and the routing depends on the order of the device lines, which the netlist keeps grouped by loop.
+The schematic of 31 devices (72 MOS fingers and two rppd of l = 12.85 um, sized for IREF = 60 uA) gives a cell of 177 sites, 84.96 um wide (`make build/gds/CML_BIAS.gds`). With the rppd of l = 15.48 um that IREF = 50 uA needed, it was 184 sites. The drawer adds 4 sites for the pins and the rail tap. The compensation capacitors sit in the pMOS row, which has room. All eight Metal3 tracks carry nets, and the routing depends on the order of the device lines, which the netlist keeps grouped by loop.
 
 | Check (signoff/cml.toml) | Result |
 |---|---|
