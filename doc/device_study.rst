@@ -10,7 +10,7 @@ Running the study
 
 ``make study`` builds the library, extracts CML_BUF_1 with ``signoff extract``, runs every sweep with one ngspice thread per run and as many runs at once as there are cores, and plots the result. You can run one part again with ``python -m swingport.study --parts devices`` (or ``wiring``, ``chains``, ``swings``), which reads the other parts from the CSV files.
 
-The committed study took 3124 ngspice runs: 308 for the devices, 2 for the wiring, 2,638 for the 336 chain points and the two kit chains, and 176 for the swing points. They ran in 25 minutes of wall time on 8 cores (169 CPU-minutes). The runs are bounded by count, with 9 bisection steps for each rate. Each ngspice run also has a 300 s time-out, which fails the study instead of cutting a figure short.
+The committed study took 3124 ngspice runs: 308 for the devices, 2 for the wiring, 2,680 for the 336 chain points and the two kit chains, and 134 for the 12 swing points. They ran in 25 minutes of wall time on 8 cores (169 CPU-minutes). The runs are bounded by count, with 9 bisection steps for each rate. Each ngspice run also has a 300 s time-out, which fails the study instead of cutting a figure short.
 
 The study is not part of CI. ``tests/test_study.py`` re-simulates one point of each kind at the chosen J (fT and fMAX of both devices at tt, the wiring of CML_BUF_1 and the rate of one chain point at tt) and compares it with the committed CSV within 2%.
 
@@ -378,7 +378,7 @@ The rule is the feasible J of least energy per bit at 5 Gb/s at ss, on the drawn
 
 Note that the choice sits at the edge of feasibility. 0.06 mA/um steers 97.6% at ss with the nominal devices, so mismatch, which the operating-point work adds, can take it below 97%. With the schematic's wiring alone, the same rule picks 0.05 mA/um, where two fingers reach 5.16 Gb/s at ss at 10.5 fJ, so J must be chosen again once the wiring is cut.
 
-The move from 0.05 to 0.06 mA/um sets IREF to 60 uA, so both rppd of CML_BIAS were shortened from 15.48 to 12.85 um to keep VDD - VREF at 0.40 V at tt. At ss the tail of CML_BUF_1 then runs 7.2% below J (5.9% in the chain's common-mode test, 4.4% at 0.05 mA/um), inside the 10% tolerance.
+The move from 0.05 to 0.06 mA/um sets IREF to 60 uA, so both rppd of CML_BIAS were shortened from 15.48 to 12.85 um to keep VDD - VREF at 0.40 V at tt. At ss the tail of CML_BUF_1 fed by CML_BIAS then runs 7.2% below J (``make bias-dc``; 4.4% at 0.05 mA/um), inside the 10% tolerance. The study's ideal bias gives 5.9% at the same point.
 
 The study swept neither Wf nor L, so it cannot show that another size would win. Its wiring figures suggest where to look: the wiring of a finger is about twice the load of its devices, so a wider finger would spread that wiring over more width. That is an estimate, and the operating-point and wiring work must test it.
 
