@@ -316,7 +316,7 @@ def _device(path, number, words):
             values[key] = spice_number(value)
         except ValueError:
             raise SimError(f"{where}: {words[0]} {key}={value} is not a number") from None
-    return {"name": words[0], "nodes": nodes, "model": model, "params": values, "line": number}
+    return {"name": words[0], "nodes": nodes, "model": model, "params": values, "texts": params, "line": number}
 
 
 def spice_number(text):

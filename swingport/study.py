@@ -86,24 +86,8 @@ def iv_curve(device, corner, vds, table, run_dir):
     """Gate voltage against drain current density of the four-finger device."""
     deck = sim.BENCHES / f"study_iv_{device[0]}.cir"
     run_deck(deck, corner, run_dir, {"vds": vds, "fingers": FINGERS, "wf": table["wf_um"], "l": table["l_um"]})
-    path = Path(run_dir) / "iv.txt"
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise StudyError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or lines[0].split() != ["v-sweep", "id"]:
-        raise StudyError(f"{path}: not a sweep of id")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            gate, current = (float(word) for word in line.split())
-        except ValueError:
-            raise StudyError(f"{path}:{number}: unparsed line {line.strip()!r}") from None
-        rows.append((abs(gate), current * 1e3 / (FINGERS * table["wf_um"])))
-    if len(rows) < 10:
-        raise StudyError(f"{path}: only {len(rows)} points")
-    gate, density = np.array(rows).T
-    return gate, density
+    gate, current = read_waveform(Path(run_dir) / "iv.txt", "id", scale="v-sweep")
+    return np.abs(gate), current * 1e3 / (FINGERS * table["wf_um"])
 
 
 def gate_voltage(gate, density, target):
@@ -235,12 +219,12 @@ BIAS_SETTLE_V = 0.005
 
 
 def _line(device, nodes, m):
-    params = " ".join(f"{key}={value}" for key, value in device["params_text"].items() if key != "m")
+    params = " ".join(f"{key}={value}" for key, value in device["texts"].items() if key != "m")
     return f"{device['name']} {' '.join(nodes)} {device['model']} {params} m={m}"
 
 
 def buffer_devices(table, path=None):
-    """Devices of the cell netlist, each with its own parameter text and finger count per tail finger."""
+    """Devices of the cell netlist, each with its finger count per tail finger."""
     path = Path(path or sim.CELLS / f"{BUFFER_CELL}.spice")
     try:
         ports, devices = sim.read_subckt(path, BUFFER_CELL)
@@ -251,12 +235,7 @@ def buffer_devices(table, path=None):
     cell_nf = table["nf"].get(BUFFER_CELL)
     if not cell_nf:
         raise StudyError(f"the sizing table gives no nf for {BUFFER_CELL}")
-    text = {}
-    for number, line in sim.spice.logical_lines(path.read_text()):
-        words = line.split()
-        text[words[0]] = {word.split("=")[0].lower(): word.split("=")[1] for word in words if "=" in word}
     for device in devices:
-        device["params_text"] = text[device["name"]]
         if device["params"].get("m", 1) % cell_nf:
             raise StudyError(f"{path}: {device['name']} has m={device['params'].get('m')}, no multiple of nf={cell_nf}")
         device["per_finger"] = int(device["params"].get("m", 1) // cell_nf)
@@ -380,13 +359,14 @@ def pattern(kind):
     return base[-WARMUP_BITS:] + base + base[:eye.LATENCY_BITS + 1]
 
 
-def read_waveform(path, name):
+def read_waveform(path, name, scale="time"):
+    """A scale and one real vector from an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise StudyError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or lines[0].split() != ["time", name]:
-        raise StudyError(f"{path}: not a waveform of {name}")
+    if not lines or lines[0].split() != [scale, name]:
+        raise StudyError(f"{path}: not a sweep of {name} over {scale}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         try:
