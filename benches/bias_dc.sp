@@ -1,8 +1,11 @@
 * CML_BIAS DC testbench
 * IREF is nf x Wf x J of CML_BIAS and dV is the swing, both from tech/sizing.toml
-.param dv=0.4 iref=60u
+.param dv=0.5 iref=60u
 * Tail mismatch sigma of a three-finger tail (design review, DR9)
 .param shortfall=0.094
+* Drop of the input high level below VDD; the lowest output 1 that the cells
+* promise is VDD - 0.05 V
+.param high_drop=0
 
 * Supply and an ideal reference current
 VDD vdd 0 {vdd}
@@ -10,7 +13,7 @@ IREF vdd iref {iref}
 XBIAS iref vbn vbp vdd 0 CML_BIAS
 
 * Inputs at CML levels
-VHIGH high 0 {vdd}
+VHIGH high 0 {vdd-high_drop}
 VLOW low 0 {vdd-dv}
 
 * One buffer in each input state, each with its own ground for the tail current

@@ -1,12 +1,14 @@
 * CML_BIAS start-up testbench
 * Defaults for sign-off; a run table gives its own values, which come later and win
-.param dv=0.4 iref=60u tramp=100n tdelay=0 thold=2u tsettle=3u hold=1
+.param dv=0.5 iref=60u tramp=100n tdelay=0 thold=2u tsettle=3u hold=1
 
-* Supply ramp and a pMOS reference source from VDD
+* Supply ramp and a pMOS reference source from VDD. The source is the one of
+* bias_iref.cir: its long gates and low overdrive keep it within 2% of ISET
+* with the IREF pin near 0.65 V at ss.
 VDD vdd 0 pwl(0 0 {tramp} {vdd})
 ISET sg 0 pwl(0 0 {tdelay} 0 {tdelay+tramp} {iref})
-XSD sg sg vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=4
-XSM isource sg vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=4
+XSD sg sg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=16
+XSM isource sg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=16
 VSOURCE isource iref 0
 XBIAS iref vbn vbp vdd 0 CML_BIAS
 

@@ -15,13 +15,13 @@ This table follows each finding of the plan's design review to the fix that swin
    * - DR1
      - high
      - Two-level stacks do not steer or hold at a 0.3 V swing: a stacked AND2 misroutes 12.6% of its tail at tt and 16.2% at ss, and a latch follows D during hold.
-     - The device study chose J = 0.06 mA/um, the fastest density at ss at which a pair driven by a real stage steers at least 97% and J stays within 10% over the cells' own input levels (97.6% and 5.9% at ss). dV stays 0.40 V, provisional, until the operating-point work chooses it under mismatch and latch hold.
-     - For J: the device study (``make study``, ``doc/device_study.rst``, ``study/chain.csv``), with ``tests/test_study.py`` re-simulating one chain point. Pending: ``mission:study:device`` (dV, load, hold) and ``mission:bench:steering``.
+     - The device study chose J = 0.06 mA/um, the fastest density at ss at which a pair driven by a real stage steers at least 97% and J stays within 10% over the cells' own input levels (97.6% and 5.9% at ss). The feasibility map then chose dV = 0.50 V, the least swing at which every pair of a stacked AND2 and a latch steers 97% at tt and ss and the latch holds 80% of its swing (``doc/operating_point.rst``).
+     - For J: the device study (``make study``, ``study/chain.csv``), with ``tests/test_study.py`` re-simulating one chain point. For dV: ``python -m swingport.feasibility`` (``study/feasibility.csv``), with ``tests/test_feasibility.py`` re-simulating one point. Pending: ``mission:bench:steering`` and, under mismatch, ``project:oppoint:mismatch_steering``.
    * - DR2
      - high
      - Gate-grounded pMOS loads do not hold the swing across corners (one finger is 3.0 kOhm at ff, -40 C and 7.8 kOhm at ss, 125 C).
      - Every cell takes VBP on its own Metal2 track, and CML_BIAS drives VBP from a replica of the tallest stack under one load, so that the tail current times the load resistance equals dV.
-     - The CML_BIAS DC test (``tests/test_bias_dc.py`` on the schematic, and the ``bias_swing`` rows of ``signoff/cml.toml`` on the extracted netlist) at tt and ss. Pending: ``mission:bench:swing`` and ``mission:bench:chain``.
+     - The CML_BIAS DC test (``tests/test_bias_dc.py`` on the schematic, and the ``bias_swing`` rows of ``signoff/cml.toml`` on the extracted netlist) at tt and ss, and the ``chain_toggle`` row at tt, ss and ff. Pending: ``mission:bench:chain_rate``.
    * - DR3
      - high
      - Tails mirrored from a diode reference run at 0.61 to 0.90 of the reference at the cells' real V_DS.
@@ -56,7 +56,7 @@ This table follows each finding of the plan's design review to the fix that swin
      - medium
      - A three-finger tail has a mismatch sigma of 9.4%, so a band set without it fails mismatch samples.
      - Swing and steering rows run 30 fixed-seed mismatch samples; the band and finger counts are set with that sigma in view.
-     - Pending: ``mission:bench:swing`` and ``mission:bench:steering``.
+     - The ``bias_swing_samples`` and ``bias_j_sigma`` rows run 30 samples at tt. Pending: ``cml:spec:bias_swing_samples`` (4 of 30 outside the band) and ``mission:bench:steering``.
    * - DR10
      - medium
      - A divide-by-two planned only at its toggle limit loses its state at 1 to 2 GHz.
@@ -86,9 +86,47 @@ A second review of the plan, made by reading the plan and the specification, rai
      - Fixed. The ``startup_tracking`` row runs a pMOS IREF source, a 100 ns ramp and VBN held at ground for 2 us, at tt and ss. Its offset runs stay in ``benches/review_cases.toml``, because signoff's extracted netlist cannot take an offset source.
    * - 3
      - The pMOS load saturates near the swing. Its small-signal resistance is 3.6 times its large-signal one, so with 9.4% less load current the swing of CML_BUF_1 falls to 0.303 V at tt and 0.332 V at ss (``make bias-dc`` at J 0.06 mA/um; 0.296 and 0.329 V at the earlier 0.05). A longer load gate gains 10 to 25 mV and drives VBP out of the loop's range at ss.
-     - None yet. It needs a mostly linear load, a smaller dV or a higher VDD, which the device study must weigh.
-     - Still open: the ``bias_swing_tail_one_sigma_low`` row fails and stands in ``signoff/pending``.
+     - Each load now has an rppd beside the pMOS that carries 0.8 of the current, so its small-signal resistance is 1.15 to 1.17 times its large-signal one (operating-point case M5 below).
+     - Fixed. The ``bias_swing_tail_one_sigma_low`` row passes: 0.437 V at tt and 0.484 V at ss at dV 0.50 V (signoff run).
    * - 4
      - A one-level VBP replica leaves two-level paths at 0.28 to 0.33 V of swing at tt. A tallest-stack replica alone moves the error to one-level paths, which then swing 0.49 V at tt and 0.65 V at ss.
      - The VBP replica is the tallest stack, and the buffers carry a level device (an nMOS with its gate at VDD between tail and pair), so that CML_BUF_1 runs at 59.1 uA and swings 0.400 V at tt (``make bias-dc`` at J 0.06 mA/um). Stacked cells need a level device in every shallow path.
      - Fixed for the buffers by the ``bias_j`` and ``bias_swing`` rows. Not built yet for the stacked cells: ``mission:cell:CML_AND2`` and the other stacked cells.
+
+Cases of the operating-point review
+-----------------------------------
+
+Runs on the landed cells at J 0.06 mA/um raised six more cases before dV, the load and the bias devices were chosen. ``doc/operating_point.rst`` describes the runs that closed them, and every figure below comes from the sign-off run of that change unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Row or entry
+   * - M1
+     - Under 30 mismatch samples at tt, J of CML_BUF_1 spread by 13.6% and its swing from 0.25 to 0.68 V. CML_BIAS alone spread VDD - VREF by 9.4%, because the IREF copy XDT and XCT were minimum devices.
+     - The IREF copy is eight fingers of 0.8/1.5 um, and the amplifiers' inputs and tails are longer. VDD - VREF now spreads by 1.27% and the loop's own J by 1.75% with mismatch in those devices alone (``python -m swingport.biasmm``). The linear load keeps the swing's spread near J's.
+     - ``bias_vref_sigma`` (1.39%) and ``bias_j_sigma`` (6.4%) pass. Still open: ``bias_swing_samples`` finds 4 of 30 swings outside the band, and the stack does not steer in every sample (``cml:spec:bias_swing_samples``, ``project:oppoint:mismatch_steering``).
+   * - M2
+     - The ``[library]`` fixture fed CML_BIAS 25 uA, not nf x Wf x J, so the buffers ran at 0.026 mA/um and signoff's logic check failed half its steps.
+     - The fixture feeds 60 uA, nf x Wf x J of the sizing table.
+     - ``tests/test_fixture.py`` reads the fixture's current and fails on any other value (25, 59 and 61 uA are its cases).
+   * - M3
+     - The start-up bench's pMOS IREF source delivered 39.6 uA at ss at 50 uA (J -23%), with the IREF pin at 0.838 V. ``startup_tracking`` divided by the delivered current, so it passed.
+     - The larger IREF copy puts the pin at 0.65 V at ss, and a source of 16 x 2/2 um delivers IREF within 1.24% there.
+     - ``iref_source_j_a_high`` and ``_a_low`` judge J itself with that source (0.0569 mA/um at ss), and ``iref_source_delivered`` holds the source within 2% at tt, ss and ff.
+   * - M4
+     - The tail of CML_BUF_1 runs in triode at ss, so an input high at VDD - 0.05 V cut J by 4.8% and the swing to 0.375 V.
+     - The linear load keeps the swing (0.496 V at ss with that input). dV 0.50 V, which steering asks for, leaves the tail 0.25 V below V_DSAT at ss, and J still falls.
+     - ``bias_swing_input_high_drop`` passes. Still open: ``bias_j_input_high_drop`` reads 0.0539 mA/um at ss (``cml:spec:bias_j_input_high_drop``).
+   * - M5
+     - The pMOS load's small-signal resistance at the low level was 12 to 14 kOhm against 8 kOhm large-signal, so the low level settled slowly, a chain held its swing only up to about 1.2 GHz, and a one-sigma-low tail lost the band (case 3 above).
+     - The load is a pMOS beside an rppd carrying 0.8 of the current (``python -m swingport.loadstudy``). The ratio is 1.15 to 1.17 at tt, ss and ff, against 3.65 to 4.17 for the pMOS alone at dV 0.50 V, and a stage settles 14% sooner.
+     - ``bias_swing_tail_one_sigma_low`` passes, and ``tests/test_loadstudy.py`` compares the small-signal resistance with a two-point calculation from the load's drain current at tt and ss.
+   * - M6
+     - ``benches/bias_loop.cir`` loaded the loops with ``m=`` on CML_BUF_1, which ngspice lets replace the inner ``m=2``, so every load was half the one meant, and the VBN margin at ff was 66.4 degrees.
+     - The loads are explicit instance lines (``python -m swingport.loop``), ff at -40 C and 1.32 V is a corner of ``signoff/cml.toml``, and VBN carries eight fingers of gate capacitance instead of five, which was 57.7 degrees with one load at ff at dV 0.50 V.
+     - The ``bias_vbn_margin`` and ``bias_vbp_margin`` rows for 1, 16 and 64 loads at tt, ss and ff (least 68.7 degrees), with the ``_step_margin`` rows from a current step beside them (least 66.3 degrees).

@@ -1,7 +1,7 @@
 Device study
 ============
 
-swing-port runs every switching and tail device at one drain current density J, and a stage's delay goes as 0.69 x dV x c / J, where dV is the single-ended swing and c the capacitance per micron of tail width. This study measures the kit's own characteristic densities of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at the sizing table's finger (Wf 0.5 um, L 0.13 um), then the energy per bit of the project's own buffer against its bit rate, beside ``sg13g2_buf_1``. It fixes J. dV, the load and the bias device sizes stay provisional for the operating-point work that follows.
+swing-port runs every switching and tail device at one drain current density J, and a stage's delay goes as 0.69 x dV x c / J, where dV is the single-ended swing and c the capacitance per micron of tail width. This study measures the kit's own characteristic densities of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at the sizing table's finger (Wf 0.5 um, L 0.13 um), then the energy per bit of the project's own buffer against its bit rate, beside ``sg13g2_buf_1``. It fixes J. The operating-point work that followed (``doc/operating_point.rst``) fixed dV at 0.50 V and added an rppd beside each pMOS load. This study's figures are those of its own run: the buffer with pMOS loads alone (kept as ``study/CML_BUF_1_device_study.spice``, which the study reads), dV 0.40 V and the layout of that time. ``tests/test_study.py`` re-simulates that buffer, and its comparison of the wiring with the present layout is a listed miss.
 
 Every figure below comes from one run of ``make study`` unless its line says otherwise, and the data behind each table is in ``study/`` under the name given.
 

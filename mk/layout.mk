@@ -10,6 +10,7 @@ SLICE_NETLISTS := $(foreach cell,$(SLICE_CELLS),build/lclayout/$(cell)_slice.sp)
 SLICE_LAYOUTS := $(foreach cell,$(SLICE_CELLS),build/lclayout/$(cell)_slice.gds)
 LCLAYOUT_TECH := tech/lclayout_sg13g2.py
 FALLBACK_LIST := build/fallback.txt
+PCELL_DIR := build/lclayout/pcell
 
 .PHONY: layout fallback layout-test
 
@@ -27,9 +28,9 @@ $(SLICE_NETLISTS): build/lclayout/%_slice.sp: cells/%.spice tech/sizing.toml swi
 $(SLICE_LAYOUTS): build/lclayout/%_slice.gds: build/lclayout/%_slice.sp $(LCLAYOUT_TECH) swingport/slice.py
 	$(LAYOUT_RUN) $(PYTHON) -m swingport.slice $* --lclayout $(LCLAYOUT) --time-limit $(LCLAYOUT_TIME_LIMIT)
 
-# Array the slices and finish the cells
-$(SLICE_GDS): build/gds/%.gds: build/lclayout/%_slice.gds cells/%.spice swingport/finish.py swingport/techgen.py swingport/template.py tech/rules.toml tech/sizing.toml
-	$(LAYOUT_RUN) $(PYTHON) -m swingport.finish $*
+# Array the slices and finish the cells, drawing the load resistors from the kit's PCell
+$(SLICE_GDS): build/gds/%.gds: build/lclayout/%_slice.gds cells/%.spice swingport/finish.py swingport/draw.py swingport/techgen.py swingport/template.py tech/rules.toml tech/sizing.toml
+	$(LAYOUT_RUN) $(PYTHON) -m swingport.finish $* --pcell-dir $(PCELL_DIR)
 
 # Write the list of cells that klayout.db draws whole
 fallback:

@@ -460,7 +460,7 @@ class KitResistors:
         return shape
 
 
-def _resistor_slot(device, geometry, resistors):
+def resistor_slot(device, geometry, resistors):
     shape = resistors(device.w, device.l)
     band = geometry.resistor_band
     if shape.extent.height() > band[1] - band[0]:
@@ -483,7 +483,7 @@ def _rows(netlist, geometry, resistors):
     for device in netlist.devices:
         for finger in range(device.count):
             if device.kind == "rppd":
-                shape, left, right, sites = _resistor_slot(device, geometry, resistors)
+                shape, left, right, sites = resistor_slot(device, geometry, resistors)
                 lower.append(Slot("rppd", device, finger, sites, shape=(shape, left, right)))
             else:
                 slot = Slot(device.kind, device, finger, geometry.mos_sites(device.l), flip=finger % 2 == 1)
@@ -821,7 +821,7 @@ def _draw_mos(cell, layout, geometry, slot, vias):
             _via1(cell, layout, geometry, track, y)
 
 
-def _draw_resistor(cell, layout, geometry, slot, vias):
+def draw_resistor(cell, layout, geometry, slot, vias):
     shape, left, right = slot.shape
     y = sum(geometry.resistor_band) // 2
     move = db.Trans(geometry.track_x(slot.start + left), y)
@@ -992,7 +992,7 @@ def draw(netlist, rules=None, resistors=None, widest=None):
         if slot.kind in ("nmos", "pmos"):
             _draw_mos(cell, layout, geometry, slot, vias)
         elif slot.kind == "rppd":
-            _draw_resistor(cell, layout, geometry, slot, vias)
+            draw_resistor(cell, layout, geometry, slot, vias)
         elif slot.kind == "tap":
             _draw_tap(cell, layout, geometry, slot, vias)
     for terminal in layout_plan.bridges:

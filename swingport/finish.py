@@ -6,12 +6,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-from swingport import rules, slicenet, techgen, template
+from swingport import draw, rules, slicenet, techgen, template
 
 ROOT = Path(__file__).resolve().parent.parent
 SLICE_DIR = ROOT / "build" / "lclayout"
 GDS_DIR = ROOT / "build" / "gds"
 CELLS = ROOT / "cells"
+PCELL_DIR = ROOT / "build" / "lclayout" / "pcell"
 
 # Cells that klayout.db draws whole, with the reason; none so far
 FALLBACK = {}
@@ -37,6 +38,8 @@ DRAWN_BY_KLAYOUT = [
     "Metal2 runs from each slice pin pad along its column to the strap of its net",
     "Metal3 straps and Via2 joining the nets of all slices",
     "Metal2 pins with labels for the signal ports, on free tracks among the slices",
+    "the load rppd resistors from the kit's PCell, right of the slices, each tied to the VDD rail in Metal1 "
+    "and to its output strap through Via1, Metal2 and Via2",
     "tap strips with contacts under both rails (template)",
     "NWell, pSD of the pMOS half and of the ptap (template)",
     "Metal1 rails with VDD and VSS pins and labels, in place of the slice's rails (template)",
@@ -54,6 +57,14 @@ class Slice:
     width: int
     shapes: dict
     pads: dict = field(default_factory=dict)
+
+
+@dataclass
+class Load:
+    slot: draw.Slot
+    output: str
+    output_track: int
+    supply_track: int
 
 
 def nm(value_um):
@@ -116,8 +127,41 @@ def read_slice(path, cell, table):
 
 
 def cell_ports(cell, cells_dir=CELLS):
-    ports, _ = slicenet.read_cell(Path(cells_dir) / f"{cell}.spice", cell)
-    return ports
+    ports, _, resistors = slicenet.read_cell(Path(cells_dir) / f"{cell}.spice", cell)
+    return ports, resistors
+
+
+def load_slots(cell, resistors, start, geometry, kit, strapped):
+    """Slots of the load resistors from site start on, and the site after the last.
+    Every other resistor is turned, so that the output ends of a pair face each
+    other and both output straps reach about equally far. strapped holds the
+    nets that have a Metal3 strap."""
+    loads, loaded = [], {}
+    for index, resistor in enumerate(resistors):
+        ends = [resistor.plus, resistor.minus]
+        if ends.count("VDD") != 1 or resistor.bulk != "VSS":
+            raise FinishError(f"{cell}: {resistor.name} joins {' and '.join(ends)} over {resistor.bulk}, "
+                              "but a load resistor runs from VDD to an output over VSS")
+        output = ends[1 - ends.index("VDD")]
+        if output.upper() not in strapped:
+            raise FinishError(f"{cell}: {resistor.name} ends on {output}, which has no strap")
+        if output.upper() in loaded:
+            raise FinishError(f"{cell}: {loaded[output.upper()]} and {resistor.name} both load {output}")
+        loaded[output.upper()] = resistor.name
+        w, l = nm(resistor.w_um), nm(resistor.l_um)
+        if w % draw.GRID or l % draw.GRID or abs(resistor.w_um * 1000 - w) > 1e-3 \
+                or abs(resistor.l_um * 1000 - l) > 1e-3:
+            raise FinishError(f"{cell}: {resistor.name} w={resistor.w_um:g} um l={resistor.l_um:g} um "
+                              f"is off the {draw.GRID} nm grid")
+        nets = ("VDD", output) if index % 2 == 0 else (output, "VDD")
+        device = draw.Device(resistor.name, resistor.model, "rppd", nets + (resistor.bulk,), w, l, 1,
+                             resistor.bends)
+        shape, left, right, sites = draw.resistor_slot(device, geometry, kit)
+        slot = draw.Slot("rppd", device, 0, sites, start, (shape, left, right))
+        tracks = {nets[0]: start + left, nets[1]: start + right}
+        loads.append(Load(slot, output, tracks[output], tracks["VDD"]))
+        start += sites
+    return loads, start
 
 
 def pin_order(ports):
@@ -475,7 +519,7 @@ def narrowest(plans):
     return min(plans, key=lambda plan: plan["width"])
 
 
-def build(cell, nf, slice_gds, ports, table, pitch):
+def build(cell, nf, slice_gds, ports, table, pitch, resistors=(), kit=None):
     piece = read_slice(slice_gds, cell, table)
     if piece.width % pitch:
         raise FinishError(f"{slice_gds}: slice width {piece.width} nm is not a whole number of "
@@ -523,7 +567,14 @@ def build(cell, nf, slice_gds, ports, table, pitch):
         raise FinishError(f"{cell}: no room for the signal pins")
     plan, assignment, rows, unit = best
     pins = plan["pins"]
-    width = plan["width"]
+
+    # Put the load resistors right of the slices and their pins
+    geometry = draw.Geometry(table)
+    if resistors and kit is None:
+        raise FinishError(f"{cell} holds load resistors; give a resistor source such as draw.KitResistors")
+    loads, sites = load_slots(cell, resistors, plan["width"] // site, geometry, kit, set(assignment))
+    width = site * sites
+    outputs = {load.output.upper(): load for load in loads}
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -533,6 +584,23 @@ def build(cell, nf, slice_gds, ports, table, pitch):
         slice_cell.shapes(template.layer(layout, name)).insert(unit[name])
     for x, mirrored in plan["placed"]:
         top.insert(db.CellInstArray(slice_cell.cell_index(), transform(x, mirrored, piece.width)))
+
+    # Draw the load resistors, each tied to the VDD rail in Metal1 and with a Via1 on its output end
+    resistor_y = sum(geometry.resistor_band) // 2
+    metal1_top = top.shapes(template.layer(layout, "Metal1"))
+    for load in loads:
+        draw.draw_resistor(top, layout, geometry, load.slot, {(load.output_track, resistor_y)})
+        x = geometry.track_x(load.supply_track)
+        metal1_top.insert(db.Box(x - geometry.m1_pad_half, resistor_y, x + geometry.m1_pad_half,
+                                 height + geometry.rail))
+
+        # Fill between the VDD head and its riser over the head's height, because a
+        # riser just under M1.b from the head leaves a notch above the joining bar
+        shape, left, _ = load.slot.shape
+        move = db.Trans(geometry.track_x(load.slot.start + left), resistor_y)
+        head = min((box.transformed(move) for box in shape.heads), key=lambda box: abs(box.center().x - x))
+        metal1_top.insert(db.Box(min(head.left, x - geometry.m1_pad_half), head.bottom,
+                                 max(head.right, x + geometry.m1_pad_half), head.top))
 
     # Draw a Metal3 strap for every net over all its Via2
     metal3 = top.shapes(template.layer(layout, "Metal3"))
@@ -550,6 +618,13 @@ def build(cell, nf, slice_gds, ports, table, pitch):
         for x in extra:
             via2.insert(db.Box(x - cut, row - cut, x + cut, row + cut))
             metal2_top.insert(landing(x, row, table))
+        if net in outputs:
+            x = geometry.track_x(outputs[net].output_track)
+            reach = table.nm("V1.a") // 2 + table.nm("M2.c1")
+            head = db.Polygon(db.Box(x - half2, resistor_y - reach, x + half2, resistor_y + reach))
+            via2.insert(db.Box(x - cut, row - cut, x + cut, row + cut))
+            metal2_top.insert(run_region(x, head, row, table))
+            extra.append(x)
         metal3.insert(strap(xs + extra, row, width, table))
 
     # Draw the bias and signal pins on their tracks
@@ -564,17 +639,23 @@ def build(cell, nf, slice_gds, ports, table, pitch):
     template.draw(layout, top, width / 1000)
     return layout, {"width_um": width / 1000, "rows": rows, "pin_tracks": {p: t for p, (t, _) in pins.items()},
                     "slices": [(x / 1000, mirrored) for x, mirrored in plan["placed"]],
-                    "shared_ends": plan["ends"]}
+                    "shared_ends": plan["ends"],
+                    "loads": {load.slot.device.name: {"output": load.output, "l_um": load.slot.device.l / 1000,
+                                                      "x_um": load.slot.start * site / 1000,
+                                                      "output_x_um": geometry.track_x(load.output_track) / 1000}
+                              for load in loads}}
 
 
-def finish(cell, slice_dir=SLICE_DIR, gds_dir=GDS_DIR, cells_dir=CELLS, sizing=slicenet.SIZING, table=None):
+def finish(cell, slice_dir=SLICE_DIR, gds_dir=GDS_DIR, cells_dir=CELLS, sizing=slicenet.SIZING, table=None,
+           kit=None, pcell_dir=PCELL_DIR):
     if cell in FALLBACK:
         raise FinishError(f"{cell} is on the fallback list: {FALLBACK[cell]}")
     table = table or rules.load()
     nf = slicenet.finger_count(cell, sizing)
-    ports = cell_ports(cell, cells_dir)
+    ports, resistors = cell_ports(cell, cells_dir)
     pitch = techgen.grid(table, techgen.load_sizing(sizing))["gate_pitch"]
-    layout, info = build(cell, nf, Path(slice_dir) / f"{cell}_slice.gds", ports, table, pitch)
+    kit = kit or draw.KitResistors(pcell_dir)
+    layout, info = build(cell, nf, Path(slice_dir) / f"{cell}_slice.gds", ports, table, pitch, resistors, kit)
     gds_dir = Path(gds_dir)
     gds_dir.mkdir(parents=True, exist_ok=True)
     output = gds_dir / f"{cell}.gds"
@@ -589,6 +670,7 @@ def main(argv=None):
     parser.add_argument("--gds-dir", default=GDS_DIR)
     parser.add_argument("--cells-dir", default=CELLS)
     parser.add_argument("--sizing", default=slicenet.SIZING)
+    parser.add_argument("--pcell-dir", default=PCELL_DIR, help="folder for the kit's rppd PCell runs")
     parser.add_argument("--fallback-list", metavar="FILE", help="write the fallback list to FILE")
     parser.add_argument("--fallback", action="append", default=[], metavar="CELL=REASON",
                         help="a cell that another generator draws whole, with the reason")
@@ -612,11 +694,14 @@ def main(argv=None):
 
     for cell in args.cells:
         try:
-            output, info = finish(cell, args.slice_dir, args.gds_dir, args.cells_dir, args.sizing)
-        except (FinishError, slicenet.NetlistError, rules.RuleError, techgen.TechError) as error:
+            output, info = finish(cell, args.slice_dir, args.gds_dir, args.cells_dir, args.sizing,
+                                  pcell_dir=args.pcell_dir)
+        except (FinishError, slicenet.NetlistError, rules.RuleError, techgen.TechError, draw.DrawError) as error:
             print(f"finish: {cell}: {error}", file=sys.stderr)
             return 1
         print(f"finish: {cell}: {info['width_um']:.2f} um wide -> {output}")
+        for name, load in info["loads"].items():
+            print(f"  {name}: rppd l={load['l_um']:g} um to {load['output']}, slot at x {load['x_um']:.2f} um")
         print("  klayout.db draws: " + "; ".join(DRAWN_BY_KLAYOUT))
     return 0
 

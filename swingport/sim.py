@@ -1,4 +1,5 @@
 # ngspice runner
+import dataclasses
 import math
 import os
 import re
@@ -13,6 +14,7 @@ from swingport import spice
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "tech" / "sizing.toml"
 LIMITS = ROOT / "signoff" / "cml.limits.toml"
+CONFIG = ROOT / "signoff" / "cml.toml"
 BENCHES = ROOT / "benches"
 CELLS = ROOT / "cells"
 BUILD = ROOT / "build" / "bench"
@@ -50,6 +52,7 @@ class Corner:
     mos: str
     res: str
     cap: str
+    seed: int = 0
 
 
 def load_sizing(path=SIZING):
@@ -71,31 +74,58 @@ def load_sizing(path=SIZING):
             "swing_min_v": float(table["operating"]["swing_min_v"]),
             "swing_max_v": float(table["operating"]["swing_max_v"]),
             "nf": {name: int(cell["nf"]) for name, cell in table.get("cell", {}).items()},
+            "load": {
+                "pmos_w_um": float(table["load"]["pmos_w_um"]),
+                "pmos_l_um": float(table["load"]["pmos_l_um"]),
+                "resistor": str(table["load"]["resistor"]),
+                "resistor_w_um": float(table["load"]["resistor_w_um"]),
+                "resistor_share": float(table["load"]["resistor_share"]),
+            },
         }
     except (KeyError, TypeError, ValueError) as error:
         raise SimError(f"{path}: missing or unreadable key {error}") from None
     if not sizing["swing_min_v"] < sizing["swing_max_v"]:
         raise SimError(f"{path}: swing_min_v must lie below swing_max_v")
+    if not 0 < sizing["load"]["resistor_share"] <= 1:
+        raise SimError(f"{path}: the load's resistor_share must lie in (0, 1]")
     return sizing
 
 
-def load_corner(name, path=LIMITS):
+def _corner_entries(path):
     path = Path(path)
     try:
         with path.open("rb") as handle:
             table = tomllib.load(handle)
     except OSError as error:
         raise SimError(f"cannot read corner table {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SimError(f"cannot parse corner table {path}: {error}") from None
+    return table
+
+
+def load_corner(name, path=LIMITS, extra=CONFIG):
+    """A corner of the specification's limits, or else one that the project's configuration adds."""
+    table = _corner_entries(path)
     if table.get("kit") != KIT:
         raise SimError(f"{path}: kit {table.get('kit')!r} is not {KIT}")
-    for entry in table.get("corner", []):
+    entries = [(path, entry) for entry in table.get("corner", [])]
+    if extra is not None:
+        entries += [(extra, entry) for entry in _corner_entries(extra).get("corner", [])]
+    for where, entry in entries:
         if entry.get("name") == name:
             try:
                 return Corner(name, float(entry["vdd"]), float(entry["temp"]), "mos_" + entry["process"],
                               "res_" + entry.get("res", "typ"), "cap_" + entry.get("cap", "typ"))
             except (KeyError, TypeError, ValueError) as error:
-                raise SimError(f"{path}: corner {name} lacks {error}") from None
+                raise SimError(f"{where}: corner {name} lacks {error}") from None
     raise SimError(f"{path}: no corner named {name!r}")
+
+
+def sample(corner, seed):
+    """The corner with the kit's mismatch models and one fixed seed, as signoff's samples draw them."""
+    if int(seed) < 1:
+        raise SimError(f"a mismatch seed must be 1 or more, not {seed}")
+    return dataclasses.replace(corner, seed=int(seed))
 
 
 def reference_current(sizing):
@@ -111,14 +141,17 @@ def bench_params(sizing):
 
 
 def corner_include(corner):
+    end = "_mismatch" if corner.seed else ""
     lines = [
-        f"* corner {corner.name}",
-        f".lib cornerMOSlv.lib {corner.mos}",
-        f".lib cornerRES.lib {corner.res}",
-        f".lib cornerCAP.lib {corner.cap}",
+        f"* corner {corner.name}" + (f", mismatch seed {corner.seed}" if corner.seed else ""),
+        f".lib cornerMOSlv.lib {corner.mos}{end}",
+        f".lib cornerRES.lib {corner.res}{end}",
+        f".lib cornerCAP.lib {corner.cap}{end}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
     ]
+    if corner.seed:
+        lines.append(f".option seed={corner.seed}")
     return "\n".join(lines) + "\n"
 
 

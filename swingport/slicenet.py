@@ -19,6 +19,7 @@ LCLAYOUT_PYTHON = Path(os.environ.get("LCLAYOUT_PYTHON", ROOT / ".venv-lclayout"
 READER_TIMEOUT_S = 60
 
 CHANNELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+RESISTORS = ("rppd",)
 
 
 class NetlistError(Exception):
@@ -39,6 +40,18 @@ class Device:
     ng: int = 1
 
 
+@dataclass
+class Resistor:
+    name: str
+    model: str
+    plus: str
+    minus: str
+    bulk: str
+    w_um: float
+    l_um: float
+    bends: int = 0
+
+
 def spice_number(text, where):
     try:
         return spice.number(text)
@@ -47,7 +60,7 @@ def spice_number(text, where):
 
 
 def read_cell(path, cell):
-    """Ports and devices of one subcircuit of a schematic netlist."""
+    """Ports, MOS devices and resistors of one subcircuit of a schematic netlist."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -57,7 +70,7 @@ def read_cell(path, cell):
         lines = spice.logical_lines(text)
     except ValueError as error:
         raise NetlistError(f"{path}: {error}") from None
-    ports, devices, inside = None, [], False
+    ports, devices, resistors, inside = None, [], [], False
     for _, line in lines:
         words = line.split()
         keyword = words[0].lower()
@@ -70,26 +83,63 @@ def read_cell(path, cell):
         if keyword == ".ends":
             inside = False
             continue
-        if keyword[0] in "xm":
+        model = _model(words)
+        if keyword[0] in "xm" and model is not None and model not in CHANNELS and model not in RESISTORS:
+            raise NetlistError(f"{path}, {words[0]}: model {model} is not one of "
+                               f"{', '.join(list(CHANNELS) + list(RESISTORS))}")
+        if keyword[0] == "x" and model in RESISTORS:
+            resistors.append(_resistor(words, f"{path}, {words[0]}"))
+        elif keyword[0] in "xm":
             devices.append(_device(words, f"{path}, {words[0]}"))
         elif not keyword.startswith("."):
-            raise NetlistError(f"{path}: {words[0]} is not a MOS device, and a unit slice holds MOS devices only")
+            raise NetlistError(f"{path}: {words[0]} is neither a MOS device nor a kit resistor")
     if ports is None:
         raise NetlistError(f"{path}: no subcircuit {cell}")
     if inside:
         raise NetlistError(f"{path}: subcircuit {cell} has no .ends")
     if not devices:
         raise NetlistError(f"{path}: subcircuit {cell} has no devices")
-    return ports, devices
+    return ports, devices, resistors
 
 
-def _device(words, where):
+def _model(words):
+    nodes = [w for w in words[1:] if "=" not in w]
+    return nodes[-1].lower() if nodes else None
+
+
+def _split(words):
     nodes = [w for w in words[1:] if "=" not in w]
     params = {}
     for word in words[1:]:
         if "=" in word:
             key, _, value = word.partition("=")
             params[key.lower()] = value
+    return nodes, params
+
+
+def _resistor(words, where):
+    nodes, params = _split(words)
+    if len(nodes) != 4:
+        raise NetlistError(f"{where}: expected two ends, a body and a model, got {' '.join(nodes)}")
+    for key in ("w", "l"):
+        if key not in params:
+            raise NetlistError(f"{where}: no {key}=")
+
+    # Keep load resistors whole, because the finishing step draws each one once for the cell
+    m = spice_number(params.get("m", "1"), where)
+    if m != 1:
+        raise NetlistError(f"{where}: an {nodes[3]} is drawn once for the whole cell, so it needs m=1, not "
+                           f"m={params['m']}")
+    bends = spice_number(params.get("b", "0"), where)
+    if bends != int(bends) or bends < 0:
+        raise NetlistError(f"{where}: b must be a whole number")
+    return Resistor(words[0], nodes[3].lower(), *nodes[:3],
+                    w_um=round(spice_number(params["w"], where) * 1e6, 6),
+                    l_um=round(spice_number(params["l"], where) * 1e6, 6), bends=int(bends))
+
+
+def _device(words, where):
+    nodes, params = _split(words)
     if len(nodes) != 5:
         raise NetlistError(f"{where}: expected drain, gate, source, bulk and a model, got {' '.join(nodes)}")
     model = nodes[4].lower()
@@ -214,7 +264,7 @@ def write_atomic(text, path):
 
 def build(cell, cells_dir=CELLS, sizing=SIZING, output_dir=OUTPUT_DIR):
     schematic = Path(cells_dir) / f"{cell}.spice"
-    ports, devices = read_cell(schematic, cell)
+    ports, devices, resistors = read_cell(schematic, cell)
     devices = slice_devices(devices, finger_count(cell, sizing), schematic)
     output = Path(output_dir) / f"{cell}_slice.sp"
     try:
@@ -232,7 +282,7 @@ def build(cell, cells_dir=CELLS, sizing=SIZING, output_dir=OUTPUT_DIR):
     finally:
         if temporary.exists():
             temporary.unlink()
-    return output, devices
+    return output, devices, resistors
 
 
 def main(argv=None):
@@ -244,12 +294,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     for cell in args.cells:
         try:
-            output, devices = build(cell, args.cells_dir, args.sizing, args.output_dir)
+            output, devices, resistors = build(cell, args.cells_dir, args.sizing, args.output_dir)
         except NetlistError as error:
             print(f"slicenet: {cell}: {error}", file=sys.stderr)
             return 1
         counts = {c: sum(d.channel == c for d in devices) for c in ("nmos", "pmos")}
         print(f"slicenet: {cell}: {counts['nmos']} nmos, {counts['pmos']} pmos -> {output}")
+        if resistors:
+            print(f"slicenet: {cell}: left to the finishing step: "
+                  + ", ".join(f"{r.name} ({r.model} l={r.l_um:g} um)" for r in resistors))
     return 0
 
 

@@ -3,6 +3,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import sys
 import time
 import tomllib
@@ -16,7 +17,7 @@ from swingport import eye, sim, twoport
 STUDY = sim.ROOT / "study"
 RUNS = sim.ROOT / "build" / "study"
 CONFIG = sim.ROOT / "signoff" / "cml.toml"
-GENERATED = "# Written by swingport/study.py ({command}); do not edit."
+GENERATED = "# Written by {generator} ({command}); do not edit."
 
 CORNERS = ("tt", "ss")
 DEVICES = ("nmos", "pmos")
@@ -202,6 +203,10 @@ def peaks(rows):
 # Buffer chains
 
 BUFFER_CELL = "CML_BUF_1"
+# The study ran before the operating point was fixed, on the buffer with pMOS
+# loads alone and at the swing of that time, and its CSV files record those
+STUDIED_BUFFER = sim.ROOT / "study" / "CML_BUF_1_device_study.spice"
+STUDIED_DV = 0.40
 TOPOLOGIES = ("level", "plain")
 WARMUP_BITS = 16
 PATTERN_BITS = 127
@@ -225,7 +230,7 @@ def _line(device, nodes, m):
 
 def buffer_devices(table, path=None):
     """Devices of the cell netlist, each with its finger count per tail finger."""
-    path = Path(path or sim.CELLS / f"{BUFFER_CELL}.spice")
+    path = Path(path or STUDIED_BUFFER)
     try:
         ports, devices = sim.read_subckt(path, BUFFER_CELL)
     except sim.SimError as error:
@@ -460,6 +465,7 @@ WIRING_J = 0.05
 WIRING_DV = 0.40
 
 
+
 def pin_capacitance(netlist, table, run_dir):
     """Differential-mode capacitance of each pin of one CML_BUF_1 netlist at tt, in fF."""
     try:
@@ -499,7 +505,7 @@ def chain_point(corner, topology, fingers, wiring_kind, j, table, wiring_rows, s
     """One point of the energy curve: its bias, feasibility and highest rate for a pattern."""
     per_finger = {row["pin"]: row["wiring_ff_per_finger"] for row in wiring_rows}
     scale = fingers * 1e-15 if wiring_kind == "drawn" else 0.0
-    swing = swing or table["dv_v"]
+    swing = swing or STUDIED_DV
     point = {"corner": corner, "topology": topology, "fingers": fingers, "wiring": wiring_kind, "j": j,
              "dv": swing, "wf": table["wf_um"], "drop": drop,
              "ctrue": scale * (per_finger["Y"] + per_finger["A"]),
@@ -664,11 +670,11 @@ def choose(rows, topology="level", wiring_kind="drawn"):
 
 # Files
 
-def write_csv(path, rows, columns, command="make study"):
+def write_csv(path, rows, columns, command="make study", generator="swingport/study.py"):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
-        handle.write(GENERATED.format(command=command) + "\n")
+        handle.write(GENERATED.format(generator=generator, command=command) + "\n")
         writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore", lineterminator="\n")
         writer.writeheader()
         for row in rows:
@@ -690,7 +696,7 @@ def read_csv(path):
         lines = path.read_text().splitlines()
     except OSError as error:
         raise StudyError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or not lines[0].startswith("# Written by swingport/study.py"):
+    if not lines or not re.match(r"# Written by swingport/\w+\.py \(", lines[0]):
         raise StudyError(f"{path}: the first line does not name its generator")
     rows = list(csv.DictReader(lines[1:]))
     if not rows:

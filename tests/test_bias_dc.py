@@ -69,7 +69,7 @@ def test_outputs_exchanged_fail(sizing):
     values = figures(sizing)
     values["vy_1"], values["vyn_1"] = values["vyn_1"], values["vy_1"]
     failures = bias_dc.evaluate(values, sizing)[1]
-    assert any("A high: swing -0.400 V is below" in failure for failure in failures)
+    assert any(f"A high: swing {-sizing['dv_v']:.3f} V is below" in failure for failure in failures)
 
 
 @pytest.mark.parametrize("state", ["1", "0"])
@@ -98,7 +98,8 @@ def test_deck_follows_sizing_table(sizing):
 def test_deck_with_other_iref_fails(sizing, tmp_path):
     print("a deck whose IREF differs from nf x Wf x J must fail")
     deck = tmp_path / "bias_dc.sp"
-    deck.write_text(bias_dc.DECK.read_text().replace(".param dv=0.4 iref=60u", ".param dv=0.4 iref=30u"))
+    line = f".param dv={sizing['dv_v']:g} iref=60u"
+    deck.write_text(bias_dc.DECK.read_text().replace(line, f".param dv={sizing['dv_v']:g} iref=30u"))
     faults = bias_dc.check_deck(sizing, deck)
     assert len(faults) == 1 and "iref" in faults[0]
 
@@ -106,7 +107,7 @@ def test_deck_with_other_iref_fails(sizing, tmp_path):
 def test_deck_without_dv_fails(sizing, tmp_path):
     print("a deck that sets no dV must fail")
     deck = tmp_path / "bias_dc.sp"
-    deck.write_text(bias_dc.DECK.read_text().replace(".param dv=0.4 iref=60u", ".param iref=60u"))
+    deck.write_text(bias_dc.DECK.read_text().replace(f".param dv={sizing['dv_v']:g} iref=60u", ".param iref=60u"))
     assert bias_dc.check_deck(sizing, deck) == [f"{deck} sets no dv"]
 
 
@@ -133,10 +134,7 @@ def test_bias_drives_buffer_at_j_and_dv(sizing, measured, corner):
         assert row["high"] == pytest.approx(values["vsupply"], abs=0.01)
 
 
-# At J 0.06 mA/um the ss tail runs 7.2% below IREF, inside the sizing table's
-# 10% but outside this 5% hand comparison; signoff/pending lists the miss.
-@pytest.mark.parametrize("corner", ["tt", pytest.param("ss", marks=pytest.mark.xfail(
-    strict=True, reason="the ss tail runs 7.2% below IREF at J 0.06 mA/um"))])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_tail_carries_iref(sizing, measured, corner):
     rows, _ = bias_dc.evaluate(measured[corner], sizing)
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from swingport import finish, rules, slicenet, template
+from swingport import draw, finish, rules, slicenet, template
 from swingport import slice as slicerun
 
 CASES = Path(__file__).parent / "cases" / "slicenet"
@@ -17,8 +17,13 @@ def table():
     return rules.load()
 
 
+@pytest.fixture(scope="module")
+def kit(tmp_path_factory):
+    return draw.KitResistors(tmp_path_factory.mktemp("pcell"))
+
+
 @pytest.fixture(scope="module", params=["CML_BUF_1", "CML_BUF_2"])
-def library_cell(request, tmp_path_factory):
+def library_cell(request, tmp_path_factory, kit):
     """A cell of the library built from its schematic and committed placement."""
     cell = request.param
     folder = tmp_path_factory.mktemp(cell)
@@ -29,7 +34,7 @@ def library_cell(request, tmp_path_factory):
     assert placement.exists(), f"{placement} is not committed"
     (placements / placement.name).write_text(placement.read_text())
     slicerun.run(cell, netlist_dir=folder, placements=placements)
-    output, info = finish.finish(cell, slice_dir=folder, gds_dir=folder)
+    output, info = finish.finish(cell, slice_dir=folder, gds_dir=folder, kit=kit)
     print(f"{cell}: {info['width_um']} um wide, strap rows {info['rows']}")
     layout = db.Layout()
     layout.read(str(output))
@@ -101,6 +106,7 @@ def test_straps_reach_every_slice(library_cell, table):
             expected.add(240 + 480 * BIAS[net])
         elif net in info["pin_tracks"]:
             expected.add(240 + 480 * info["pin_tracks"][net])
+        expected |= {round(load["output_x_um"] * 1000) for load in info["loads"].values() if load["output"] == net}
         found = {x for x, y in centres if y == row}
         print(f"{net} on row {row}: Via2 at {sorted(found)}")
         assert found == expected
@@ -380,3 +386,113 @@ def test_narrowest_plan_wins_in_either_order():
     assert finish.narrowest([narrow, wide])["name"] == "narrow"
     twin = {"width": 9600, "name": "twin"}
     assert finish.narrowest([narrow, twin])["name"] == "narrow"
+
+
+# Load resistors
+POLY_RES = (128, 0)
+RAIL_VDD = db.Box(0, 3560, 10 ** 6, 4000)
+
+
+def test_load_resistors_are_drawn(library_cell):
+    cell, layout, info = library_cell
+    top = layout.cell(cell)
+    _, _, resistors = slicenet.read_cell(finish.CELLS / f"{cell}.spice", cell)
+    bodies = sorted((p.bbox() for p in db.Region(top.begin_shapes_rec(layout.layer(*POLY_RES))).each()),
+                    key=lambda box: box.left)
+    print(f"{cell}: resistor bodies {[str(b) for b in bodies]}, loads {info['loads']}")
+    assert [(b.width(), b.height()) for b in bodies] == [(round(r.l_um * 1000), round(r.w_um * 1000))
+                                                       for r in resistors]
+    assert {name: load["l_um"] for name, load in info["loads"].items()} == {r.name: r.l_um for r in resistors}
+
+    # Every body lies in the lower band, right of the slices and inside the cell
+    width = round(info["width_um"] * 1000)
+    slices_right = max(round(x * 1000) for x, _ in info["slices"]) + 4980
+    for body in bodies:
+        assert 490 <= body.bottom and body.top <= 1450
+        assert body.left > slices_right and body.right < width
+
+
+def test_load_ends_reach_rail_and_strap(library_cell):
+    cell, layout, info = library_cell
+    top = layout.cell(cell)
+    region = lambda name: db.Region(top.begin_shapes_rec(template.layer(layout, name))).merged()
+    metal1, metal2, via1, via2 = region("Metal1"), region("Metal2"), region("Via1"), region("Via2")
+    rail = db.Region(RAIL_VDD)
+    bodies = sorted((p.bbox() for p in db.Region(top.begin_shapes_rec(layout.layer(*POLY_RES))).each()),
+                    key=lambda box: box.left)
+    outputs = []
+    for body, load in zip(bodies, sorted(info["loads"].values(), key=lambda load: load["x_um"])):
+        y = body.center().y
+        heads = [db.Box(body.left - 290, y - 10, body.left - 270, y + 10),
+                 db.Box(body.right + 270, y - 10, body.right + 290, y + 10)]
+        pieces = [metal1.interacting(db.Region(head)) for head in heads]
+        on_rail = [not piece.interacting(rail).is_empty() for piece in pieces]
+        print(f"{load['output']}: heads on the VDD rail {on_rail}")
+        assert sorted(on_rail) == [False, True]
+
+        # Follow the other end up through Via1, Metal2 and Via2 to its strap row
+        end = pieces[on_rail.index(False)]
+        run = metal2.interacting(via1.interacting(end))
+        rows = {v.bbox().center().y for v in via2.interacting(run).each()}
+        assert rows == {info["rows"][load["output"]]}
+        outputs.append(load["output"])
+    assert sorted(outputs) == ["Y", "Y_N"]
+
+
+def fake_kit(w, l):
+    heads = [db.Box(-150, -230, 150, 230), db.Box(l + 410, -230, l + 710, 230)]
+    return draw.ResistorShape({(8, 0): db.Region(heads), (14, 0): db.Region(db.Box(-330, -430, l + 890, 430))})
+
+
+def resistor(name, plus="VDD", minus="Y", bulk="VSS", l_um=16.1, bends=0):
+    return slicenet.Resistor(name, "rppd", plus, minus, bulk, 0.5, l_um, bends)
+
+
+def test_loads_face_each_other(table):
+    geometry = draw.Geometry(table)
+    loads, end = finish.load_slots("T", [resistor("XRY"), resistor("XRYN", minus="Y_N")], 20, geometry,
+                                   fake_kit, {"Y", "Y_N"})
+    first, second = loads
+    print([(load.output, load.supply_track, load.output_track, load.slot.start) for load in loads])
+    assert first.slot.start == 20 and second.slot.start == 20 + first.slot.sites
+    assert first.supply_track < first.output_track
+    assert second.output_track < second.supply_track
+    assert end == second.slot.start + second.slot.sites
+
+    # The slot of a 16.1 um body: heads on tracks 1 and 36 of the slot, 38 sites in all
+    assert (first.supply_track - 20, first.output_track - 20, first.slot.sites) == (1, 36, 38)
+
+
+@pytest.mark.parametrize("item, message", [
+    (resistor("XR", plus="Y", minus="Y_N"), "XR joins Y and Y_N over VSS"),
+    (resistor("XR", minus="VDD"), "XR joins VDD and VDD"),
+    (resistor("XR", bulk="VDD"), "XR joins VDD and Y over VDD"),
+    (resistor("XR", minus="TAIL2"), "XR ends on TAIL2, which has no strap"),
+    (resistor("XR", l_um=16.1234), "off the 5 nm grid"),
+    (resistor("XR", bends=1), "bent rppd"),
+])
+def test_bad_load_fails(table, item, message):
+    with pytest.raises((finish.FinishError, draw.DrawError), match=message):
+        finish.load_slots("T", [item], 20, draw.Geometry(table), fake_kit, {"Y", "Y_N"})
+
+
+def test_two_loads_on_one_output_fail(table):
+    with pytest.raises(finish.FinishError, match="XRA and XRB both load Y"):
+        finish.load_slots("T", [resistor("XRA"), resistor("XRB")], 20, draw.Geometry(table), fake_kit, {"Y"})
+
+
+def test_load_resistors_are_listed_as_drawn():
+    assert any(line.startswith("the load rppd resistors") for line in finish.DRAWN_BY_KLAYOUT)
+
+
+def test_missing_kit_fails_and_writes_nothing(library_cell, tmp_path, monkeypatch, capsys):
+    cell, _, info = library_cell
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    folder = info["slice_gds"].parent
+    code = finish.main([cell, "--slice-dir", str(folder), "--gds-dir", str(tmp_path / "gds"),
+                        "--pcell-dir", str(tmp_path / "pcell")])
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 1
+    assert "PDK_ROOT is not set" in error
+    assert not (tmp_path / "gds" / f"{cell}.gds").exists()

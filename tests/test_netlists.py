@@ -4,15 +4,18 @@ from pathlib import Path
 
 import pytest
 
-from swingport import sim
+from swingport import load, sim
 
 CASES = Path(__file__).parent / "cases" / "sim"
 BUFFER_PORTS = ["A", "A_N", "Y", "Y_N", "VBN", "VBP", "VDD", "VSS"]
 BIAS_PORTS = ["IREF", "VBN", "VBP", "VDD", "VSS"]
 MOS_MODELS = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD"}
 
-# Devices of CML_BIAS that copy a cell's stack or load, so they stay at L and nf
-BIAS_REPLICAS = ["XDU", "XDL", "XDT", "XCU", "XCL", "XCT", "XNU", "XNL", "XNT", "XPL", "XPU", "XPM", "XPT"]
+# Devices of CML_BIAS that copy a cell's stack or load, so they stay at Wf, L and nf
+BIAS_REPLICAS = ["XNU", "XNL", "XNT", "XPL", "XPU", "XPM", "XPT"]
+
+# The IREF copy takes its own sizes, but each device must equal its twin
+BIAS_TWINS = [("XDU", "XCU"), ("XDL", "XCL"), ("XDT", "XCT")]
 BIAS_RESISTORS = ["XRC", "XRN"]
 
 
@@ -55,7 +58,9 @@ def check_buffer(path, cell, sizing):
         problems.append(f"ports {' '.join(ports)}, not {' '.join(BUFFER_PORTS)}")
     nf = sizing["nf"][cell]
 
-    # Scan every device
+    # Scan every device; the load resistors are checked with the topology
+    resistors = [device for device in devices if device["model"] == "rppd"]
+    devices = [device for device in devices if device["model"] != "rppd"]
     for device in devices:
         found = mos_problems(device, sizing)
         if device["model"] in MOS_MODELS:
@@ -89,7 +94,36 @@ def check_buffer(path, cell, sizing):
         if len(find("sg13_lv_pmos", "VBP", drain=output, source="VDD")) != 1:
             problems.append(f"{output} has no single load with its gate at VBP")
     if len(devices) != 6:
-        problems.append(f"{len(devices)} devices, not 6")
+        problems.append(f"{len(devices)} MOS devices, not 6")
+    problems += load_resistor_problems(resistors, nf, sizing)
+    return problems
+
+
+def reference_length(sizing):
+    _, devices = sim.read_subckt(sim.CELLS / "CML_BIAS.spice", "CML_BIAS")
+    return next(d for d in devices if d["name"] == "XRC")["params"]["l"] * 1e6
+
+
+def load_resistor_problems(resistors, nf, sizing, outputs=("Y", "Y_N")):
+    """One rppd from VDD to each output, scaled from the swing reference by the load's share."""
+    problems = []
+    length = load.load_length(sizing, nf, reference_length(sizing))
+    for output in outputs:
+        found = [r for r in resistors if r["nodes"][:2] == ["VDD", output]]
+        if len(found) != 1:
+            problems.append(f"{output} has {len(found)} load resistors from VDD, not 1")
+            continue
+        params = found[0]["params"]
+        if not same(params.get("w", 0) * 1e6, sizing["load"]["resistor_w_um"]):
+            problems.append(f"{found[0]['name']}: w {params.get('w', 0) * 1e6:g} um is not the load's "
+                            f"{sizing['load']['resistor_w_um']:g} um")
+        if abs(params.get("l", 0) * 1e6 - length) > 0.005:
+            problems.append(f"{found[0]['name']}: l {params.get('l', 0) * 1e6:g} um is not {length:g} um, "
+                            f"the swing reference scaled by the load's share")
+        if params.get("m", 1) != 1 or params.get("b", 0) != 0:
+            problems.append(f"{found[0]['name']}: one straight rppd (m=1, b=0)")
+    if len(resistors) != len(outputs):
+        problems.append(f"{len(resistors)} load resistors, not {len(outputs)}")
     return problems
 
 
@@ -108,7 +142,8 @@ def check_bias(path, sizing):
     for device in devices:
         if device["model"] == "rppd":
             continue
-        problems += mos_problems(device, sizing)
+        problems += [problem for problem in mos_problems(device, sizing)
+                     if device["name"] in BIAS_REPLICAS or "is not Wf" not in problem]
         if device["params"].get("l", 0) * 1e6 < sizing["l_um"] - 1e-9:
             problems.append(f"{device['name']}: l under L")
     for name in BIAS_REPLICAS:
@@ -118,6 +153,12 @@ def check_bias(path, sizing):
         device = names[name]
         if not same(device["params"].get("l", 0) * 1e6, sizing["l_um"]) or fingers(device) != nf:
             problems.append(f"{name}: a replica device must be at L with nf {nf} fingers")
+    for one, other in BIAS_TWINS:
+        if one not in names or other not in names:
+            problems.append(f"{one} or {other} of the IREF copy is missing")
+        elif names[one]["params"] != names[other]["params"] or names[one]["nodes"][3] != names[other]["nodes"][3]:
+            problems.append(f"{one} and {other} differ, so the IREF copy is not exact")
+    problems += load_resistor_problems([d for d in devices if d["name"] == "XPR"], nf, sizing, outputs=("ptop",))
     resistors = [names.get(name) for name in BIAS_RESISTORS]
     if None in resistors or any(r["model"] != "rppd" for r in resistors):
         problems.append(f"{' and '.join(BIAS_RESISTORS)} must both be rppd")
@@ -189,8 +230,12 @@ def test_tail_ratio_catches_a_lost_finger(tmp_path):
      "XNT: a replica device must be at L"),
     ("XPT pn1 VBN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2", "XPT pn1 VBN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1",
      "XPT: a replica device must be at L"),
-    ("XRN VDD ntop VSS rppd w=0.5u l=12.85u", "XRN VDD ntop VSS rppd w=0.5u l=12.9u", "differ"),
-    ("XNA5 ns IREF VSS VSS sg13_lv_nmos w=0.5u", "XNA5 ns IREF VSS VSS sg13_lv_nmos w=0.55u", "XNA5: w 0.55 um is not Wf"),
+    ("XRN VDD ntop VSS rppd w=0.5u l=16.08u", "XRN VDD ntop VSS rppd w=0.5u l=16.1u", "differ"),
+    ("XNT nn1 VBN VSS VSS sg13_lv_nmos w=0.5u", "XNT nn1 VBN VSS VSS sg13_lv_nmos w=0.55u", "XNT: w 0.55 um is not Wf"),
+    ("XCT cn1 IREF VSS VSS sg13_lv_nmos w=0.8u l=1.5u ng=1 m=8", "XCT cn1 IREF VSS VSS sg13_lv_nmos w=0.8u l=1.5u ng=1 m=7",
+     "XDT and XCT differ"),
+    ("XNA5 ns IREF VSS VSS sg13_lv_nmos w=0.8u l=1.5u", "XNA5 ns IREF VSS VSS sg13_lv_nmos w=0.8u l=0.12u",
+     "XNA5: l under L"),
     ("XNA3 na na VDD VDD sg13_lv_pmos", "XNA3 na na VDD VSS sg13_lv_pmos", "XNA3: body on VSS"),
 ])
 def test_bad_bias_fails(tmp_path, sizing, old, new, message):
@@ -201,3 +246,63 @@ def test_bad_bias_fails(tmp_path, sizing, old, new, message):
     path.write_text(text.replace(old, new))
     problems = check_bias(path, sizing)
     assert any(message in problem for problem in problems), problems
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XRY VDD Y VSS rppd w=0.5u l=20.13u", "XRY VDD Y VSS rppd w=0.5u l=20.2u", "XRY: l 20.2 um is not 20.13 um"),
+    ("XRYN VDD Y_N VSS rppd w=0.5u l=20.13u m=1 b=0", "", "Y_N has 0 load resistors"),
+    ("XRY VDD Y VSS rppd w=0.5u l=20.13u m=1 b=0", "XRY VDD Y VSS rppd w=0.5u l=20.13u m=1 b=1", "one straight rppd"),
+    ("XRY VDD Y VSS", "XRY VSS Y VSS", "Y has 0 load resistors from VDD"),
+])
+def test_bad_load_resistor_fails(tmp_path, sizing, old, new, message):
+    print(f"CML_BUF_1 with '{new}' must fail")
+    text = (sim.CELLS / "CML_BUF_1.spice").read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "CML_BUF_1.spice"
+    path.write_text(text.replace(old, new))
+    problems = check_buffer(path, "CML_BUF_1", sizing)
+    assert any(message in problem for problem in problems), problems
+
+
+def test_bias_load_replica_must_match(tmp_path, sizing):
+    print("a VBP replica whose rppd differs from the buffer's load must fail")
+    text = (sim.CELLS / "CML_BIAS.spice").read_text()
+    old = "XPR VDD ptop VSS rppd w=0.5u l=20.13u"
+    assert text.count(old) == 1
+    path = tmp_path / "CML_BIAS.spice"
+    path.write_text(text.replace(old, "XPR VDD ptop VSS rppd w=0.5u l=19.1u"))
+    assert any("XPR: l 19.1 um is not 20.13 um" in problem for problem in check_bias(path, sizing))
+
+
+def bias_table():
+    import tomllib
+    return tomllib.loads(sim.SIZING.read_text())["bias"]
+
+
+def bias_size_problems(path):
+    _, devices = sim.read_subckt(path, "CML_BIAS")
+    names = {device["name"]: device for device in devices}
+    problems = []
+    for name, size in bias_table().items():
+        if name not in names:
+            problems.append(f"{name} of the sizing table is not in CML_BIAS")
+            continue
+        params = names[name]["params"]
+        drawn = (params.get("w", 0) * 1e6, params.get("l", 0) * 1e6, params.get("m", 1))
+        if not all(math.isclose(a, b, rel_tol=1e-9) for a, b in zip(drawn, (size["w_um"], size["l_um"], size["m"]))):
+            problems.append(f"{name}: w {drawn[0]:g} um, l {drawn[1]:g} um, m {drawn[2]:g}, not the sizing table's {size}")
+    return problems
+
+
+def test_bias_devices_follow_the_sizing_table():
+    print("CML_BIAS's IREF copy and amplifier devices against [bias] of the sizing table")
+    assert bias_size_problems(sim.CELLS / "CML_BIAS.spice") == []
+
+
+def test_bias_device_off_the_table_fails(tmp_path):
+    text = (sim.CELLS / "CML_BIAS.spice").read_text()
+    old = "XDT dn1 IREF VSS VSS sg13_lv_nmos w=0.8u l=1.5u ng=1 m=8"
+    assert text.count(old) == 1
+    path = tmp_path / "CML_BIAS.spice"
+    path.write_text(text.replace(old, old.replace("l=1.5u", "l=1u")))
+    assert any(problem.startswith("XDT: w 0.8 um, l 1 um") for problem in bias_size_problems(path))

@@ -52,8 +52,35 @@ def test_corners_from_limits():
 
 
 def test_unknown_corner_fails():
+    with pytest.raises(sim.SimError, match="no corner named 'fs'"):
+        sim.load_corner("fs")
+
+
+def test_extra_corner_from_configuration():
+    print("the configuration adds ff at -40 C and 1.32 V")
+    ff = sim.load_corner("ff")
+    assert (ff.vdd, ff.temp, ff.mos, ff.res, ff.cap) == (1.32, -40, "mos_ff", "res_bcs", "cap_bcs")
     with pytest.raises(sim.SimError, match="no corner named 'ff'"):
-        sim.load_corner("ff")
+        sim.load_corner("ff", extra=None)
+
+
+def test_garbled_configuration_fails(tmp_path):
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]\nname = ")
+    with pytest.raises(sim.SimError, match="cannot parse corner table"):
+        sim.load_corner("tt", extra=garbled)
+
+
+def test_mismatch_sample_header():
+    print("a sample takes the kit's mismatch sections and its own seed")
+    corner = sim.sample(sim.load_corner("tt"), 7)
+    text = sim.corner_include(corner)
+    assert ".lib cornerMOSlv.lib mos_tt_mismatch" in text
+    assert ".lib cornerRES.lib res_typ_mismatch" in text
+    assert ".option seed=7" in text
+    assert "mismatch" not in sim.corner_include(sim.load_corner("tt"))
+    with pytest.raises(sim.SimError, match="seed must be 1 or more"):
+        sim.sample(corner, 0)
 
 
 def test_wrong_kit_fails():

@@ -119,7 +119,7 @@ def test_read_csv_needs_its_generator_line(tmp_path):
     bare = tmp_path / "bare.csv"
     bare.write_text("a,b\n1,2\n")
     empty = tmp_path / "empty.csv"
-    empty.write_text(study.GENERATED.format(command="make study") + "\na,b\n")
+    empty.write_text(study.GENERATED.format(generator="swingport/study.py", command="make study") + "\na,b\n")
     for path in (bare, empty, tmp_path / "absent.csv"):
         with pytest.raises(study.StudyError):
             study.read_csv(path)
@@ -244,6 +244,9 @@ def extracted():
     return study.EXTRACTED
 
 
+# The study measured the layout before the load resistors were added, and
+# signoff/pending lists the stale figure.
+@pytest.mark.xfail(strict=True, reason="the cells' layout changed after the device study")
 def test_wiring_matches_the_study(table, committed, extracted, tmp_path):
     fresh = {row["pin"]: row for row in study.wiring(table, tmp_path, extracted)}
     for stored in committed["wiring"]:

@@ -1,0 +1,8 @@
+* CML_BUF_1 with an ideal load resistor, which has no mismatch to turn off
+.subckt CML_BUF_1 A A_N Y Y_N VBN VBP VDD VSS
+XMT tail VBN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
+XMA Y_N A tail VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
+XMB Y A_N tail VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
+RY VDD Y 6.7k
+RYN VDD Y_N 6.7k
+.ends CML_BUF_1

@@ -1,0 +1,9 @@
+* Source bench with two output devices
+.param dv=0.4 iref=60u
+VDD vdd 0 {vdd}
+ISET sg 0 {iref}
+XSD sg sg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=16
+XSM isource sg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=16
+XSM isource sg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=16
+VSOURCE isource iref 0
+.end

@@ -2,9 +2,9 @@
 
 swing-port is a MOS current-mode logic (CML) cell library for IHP SG13G2, built on the kit's 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`. It serves an optical-link retimer and 2:1 multiplexer that must run at the least energy per bit the process allows.
 
-A cell is a differential pair or a stack of pairs, with pMOS loads and an nMOS tail. Every switching and tail device runs at one current density J, and a cell grows only by its finger count Nf at a fixed finger width and gate length (`tech/sizing.toml`). The swing is the tail current times the load resistance. CML_BIAS holds that product at the target swing dV at every corner: one replica loop sets the tail bias VBN, a second sets the load bias VBP, and the swing reference is a copy of the reference current through a kit rppd resistor. Every CML signal is a pair (X and X_N), and every CML cell takes VBN and VBP on its own Metal2 tracks.
+A cell is a differential pair or a stack of pairs, with an nMOS tail and, on each output, a pMOS load at VBP beside a kit rppd resistor that carries most of the current. Every switching and tail device runs at one current density J, and a cell grows only by its finger count Nf at a fixed finger width and gate length (`tech/sizing.toml`). The swing is the tail current times the load resistance. CML_BIAS holds that product at the target swing dV at every corner: one replica loop sets the tail bias VBN, a second sets the load bias VBP, and the swing reference is a copy of the reference current through a kit rppd resistor. Every CML signal is a pair (X and X_N), and every CML cell takes VBN and VBP on its own Metal2 tracks.
 
-Layouts are generated, never drawn by hand. lclayout places and routes one unit slice of each cell from a technology file that is generated from the kit's rule values (`tech/rules.toml`). klayout.db then places Nf slices side by side, joins their nets, and adds the bias tracks, the taps, the boundary and the pins. A cell that lclayout cannot produce is drawn by klayout.db, and `make` prints that fallback list with the reason for each cell.
+Layouts are generated, never drawn by hand. lclayout places and routes one unit slice of each cell from a technology file that is generated from the kit's rule values (`tech/rules.toml`). klayout.db then places Nf slices side by side, joins their nets, draws the load resistors beside them from the kit's PCell, and adds the bias tracks, the taps, the boundary and the pins. A cell that lclayout cannot produce is drawn by klayout.db, and `make` prints that fallback list with the reason for each cell.
 
 ## Cells
 
@@ -14,9 +14,9 @@ Layouts are generated, never drawn by hand. lclayout places and routes one unit 
 | CML_BUF_1 | Y = A, tail 2 x Wf x J | A, A_N, Y, Y_N, VBN, VBP, VDD, VSS |
 | CML_BUF_2 | Y = A, twice the tail fingers of CML_BUF_1 | A, A_N, Y, Y_N, VBN, VBP, VDD, VSS |
 
-Each buffer carries a level device, an nMOS with its gate at VDD between the tail and the pair, so that its tail sees the V_DS of the tallest stack, which the bias replicas copy. The block sources IREF = nf x Wf x J = 60 uA into CML_BIAS from VDD. The IREF pin sits at about 0.77 V at tt and 0.79 V at ss, where the start-up bench's four-finger pMOS source delivers only 55 and 43 uA (runs of `benches/bias_startup.cir`), so at the slow corner the source must deliver its current with only about 0.29 V across it.
+Each buffer carries a level device, an nMOS with its gate at VDD between the tail and the pair, so that its tail sees the V_DS of the tallest stack, which the bias replicas copy. The block sources IREF = nf x Wf x J = 60 uA into CML_BIAS from VDD. The IREF pin sits at 0.54 V at tt and 0.65 V at ss, where a pMOS source of 16 x 2/2 um delivers IREF within 1.3% (`benches/bias_iref.cir`).
 
-The device study (`doc/device_study.rst`) measured the kit's lv devices and the buffer's energy per bit, and fixed J. The other cells of the plan, the routed block and the Liberty and Verilog views are not built yet, and dV, the load and the bias device sizes are still provisional. `signoff/pending` lists each of them.
+The device study (`doc/device_study.rst`) measured the kit's lv devices and the buffer's energy per bit, and fixed J at 0.06 mA/um. The operating-point study (`doc/operating_point.rst`) fixed dV at 0.50 V, the load and the bias device sizes. The other cells of the plan, the routed block and the Liberty and Verilog views are not built yet. `signoff/pending` lists each of them, and the figures that are not met yet.
 
 ## Getting started
 
@@ -29,7 +29,7 @@ make test     # build, run the project's tests, then the sign-off
 
 `make` creates two environments. `.venv` holds the project's own code with KLayout 0.30. `.venv-lclayout` holds lclayout 0.0.18 with KLayout 0.29, because lclayout 0.0.18 crashes in notch filling with KLayout 0.30. The finished layouts go to `build/gds/` and the abstracts to `build/lef/`. After a change that moves a cell, run `make views` and commit `lef/`, since the sign-off compares the committed LEF with the rebuilt one.
 
-`make layout-scan` checks every layout and committed LEF for the row height, whole sites, the VBN and VBP tracks and the true and complement pin pairs. `make bias-dc` runs the CML_BIAS DC test on the schematic at tt and ss, and `make review-cases` reruns the simulations behind the design review's second set of cases. `make study` reruns the device study and rewrites `study/` (about half an hour on 8 cores, not part of CI); `tests/test_study.py` re-simulates one point of each kind and compares it with the committed CSV files.
+`make layout-scan` checks every layout and committed LEF for the row height, whole sites, the VBN and VBP tracks and the true and complement pin pairs. `make bias-dc` runs the CML_BIAS DC test on the schematic at tt and ss, and `make review-cases` reruns the simulations behind the design review's second set of cases. `make study` reruns the device study and rewrites `study/` (about half an hour on 8 cores, not part of CI); `tests/test_study.py` re-simulates one point of each kind and compares it with the committed CSV files. `make oppoint` reruns the operating-point studies (load, feasibility, bias mismatch, finger count; about 35 minutes, not part of CI).
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. It prints each stage's wall time.
 
@@ -55,6 +55,6 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 | benches/ | ngspice decks |
 | signoff/ | cml.toml, the locked cml.limits.toml, and pending |
 | lef/ | committed LEF abstracts |
-| study/ | the device study's CSV data and plots, written by `make study` |
-| doc/ | design review table, device study and notes |
+| study/ | the device and operating-point studies' CSV data and plots, written by `make study` and `make oppoint` |
+| doc/ | design review table, device study, operating point and notes |
 | tests/ | pytest tests, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (patches) |

@@ -1,6 +1,6 @@
 # Slice-based cell layout
 
-CML_BUF_1 and CML_BUF_2 are built from one unit slice each. lclayout lays out the slice, which holds one finger of every device of the cell, and klayout.db places Nf slices side by side, joins their nets and finishes the cell with the row template. Nothing in the flow is drawn by hand, and every step reads the kit's rule values from `tech/rules.toml`.
+CML_BUF_1 and CML_BUF_2 are built from one unit slice each. lclayout lays out the slice, which holds one finger of every MOS device of the cell, and klayout.db places Nf slices side by side, joins their nets, draws the two load resistors beside them and finishes the cell with the row template. Nothing in the flow is drawn by hand, and every step reads the kit's rule values from `tech/rules.toml`.
 
 ## Flow
 
@@ -9,10 +9,10 @@ CML_BUF_1 and CML_BUF_2 are built from one unit slice each. lclayout lays out th
 | technology file | `python -m swingport.techgen` | `tech/lclayout_sg13g2.py` (committed) |
 | slice netlist | `python -m swingport.slicenet CELL` | `build/lclayout/CELL_slice.sp` |
 | slice layout | `python -m swingport.slice CELL` | `build/lclayout/CELL_slice.gds`, `cells/placements/CELL_slice.json` (committed) |
-| array and finish | `python -m swingport.finish CELL` | `build/gds/CELL.gds` |
+| array and finish | `python -m swingport.finish CELL` | `build/gds/CELL.gds`, rppd PCell runs in `build/lclayout/pcell` |
 | fallback list | `python -m swingport.finish --fallback-list FILE` | `build/fallback.txt` |
 
-`make layout` runs all of these for both cells in about 10 s, most of it in lclayout and in the row search of the finishing step, and `make layout-test` runs the tests in about 25 s. Both need `PYTHONPATH` set to the repository, which the Makefile fragment `mk/layout.mk` does for you. The tool paths are the variables `PYTHON`, `LCLAYOUT` and `LCLAYOUT_TIME_LIMIT` (300 s).
+`make layout` runs all of these for both cells in about 35 s, most of it in lclayout, in the kit's rppd PCell (one KLayout batch run of about 5 s per resistor size) and in the row search of the finishing step, and `make layout-test` runs the tests in about 65 s. These times were taken on a shared, busy machine. Both need `PYTHONPATH` set to the repository, which the Makefile fragment `mk/layout.mk` does for you. The tool paths are the variables `PYTHON`, `LCLAYOUT` and `LCLAYOUT_TIME_LIMIT` (300 s).
 
 ## Rule table
 
@@ -20,7 +20,7 @@ CML_BUF_1 and CML_BUF_2 are built from one unit slice each. lclayout lays out th
 
 ## Slice netlist
 
-lclayout takes the channel type from the first letter of the model name and skips X lines, so the kit-named schematic cannot be given to it directly. `slicenet` reads `cells/CELL.spice`, checks that every device has m equal to the cell's nf and one finger, and writes one M line per device with the models `nmos` and `pmos`. Every net of the slice becomes a port, because every net is shared by all slices. The netlist is written beside its target and kept only when lclayout's own reader, run in `.venv-lclayout`, returns the same n and p counts, widths, lengths and nets as the schematic.
+lclayout takes the channel type from the first letter of the model name and skips X lines, so the kit-named schematic cannot be given to it directly. `slicenet` reads `cells/CELL.spice`, checks that every MOS device has m equal to the cell's nf and one finger, and writes one M line per device with the models `nmos` and `pmos`. The rppd lines are set aside for the finishing step, which draws each of them once for the whole cell, so an rppd must have m = 1. Any other model stops the step with the device's name. Every net of the slice becomes a port, because every net is shared by all slices. The netlist is written beside its target and kept only when lclayout's own reader, run in `.venv-lclayout`, returns the same n and p counts, widths, lengths and nets as the schematic.
 
 ## Grid
 
@@ -73,20 +73,36 @@ klayout.db draws the following, which lclayout does not:
 - Metal2 runs from each slice pin pad along its column to the strap of its net
 - Metal3 straps and Via2 joining the nets of all slices
 - Metal2 pins with labels for the signal ports, on free tracks among the slices
+- the load rppd resistors, right of the slices (see Load resistors)
 - tap strips, NWell, pSD, rails with their pins and labels, and the boundary (row template), in place of the slice's rails
+
+## Load resistors
+
+Each output carries an rppd from VDD (`XRY` and `XRYN`, w = 0.5 um, b = 0). lclayout cannot draw a resistor, so the finishing step draws both with the geometry of the kit's PCell, through the same code that draws the rppd of CML_BIAS (`KitResistors`, `resistor_slot` and `draw_resistor` in `swingport/draw.py`). Each resistor is laid flat in the lower row band, with EXTB.c (0.31 um) to the tap pSD and to the pMOS pSD, and takes a slot of whole sites to the right of the slices and their pins. The upper row above the resistors stays empty, because an rppd must keep EXTB.c from the pMOS implant. As in CML_BIAS, each Metal1 head is joined to the nearest Metal2 track, and the ends are wired from there.
+
+| Resistor end | Joined by |
+|---|---|
+| VDD | Metal1 from the track straight up to the VDD rail |
+| output (Y or Y_N) | a Via1 on the head's Metal2 track, a Metal2 run to the net's strap row, a Via2, and the net's Metal3 strap extended to it |
+
+The second resistor is turned, so that the output ends of the two face each other between them, and the Y and Y_N straps reach equally far to within three tracks. The VDD ends are at the two outer ends. A load resistor must run from VDD to a net that has a strap, with its body on VSS and its w and l on the 5 nm grid, and each output takes one resistor. The finishing step stops with the resistor's name otherwise.
+
+Only straight resistors (b = 0) fit the band. A resistor slot takes about l + 2.1 um, that is 38 sites (18.24 um) at l = 16.1 um and 21 sites (10.08 um) at l = 7.98 um, so the two resistors make up most of each cell's width.
+
+## Fallback
 
 No cell of these two falls back to klayout.db drawing. The fallback list that `make fallback` writes gathers the `FALLBACK` entries of every Makefile fragment.
 
 ## Results
 
-| Cell | Nf | Slices | Width (um) | lclayout run (s) | Kit DRC | LVS | Abutment | LEF | Original |
+| Cell | Nf | Slices | Load rppd l (um) | Width (um) | Kit DRC | LVS | Abutment | LEF | PEX wiring (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| CML_BUF_1 | 2 | 2 x 4.98 um, overlapping by 0.83 um | 9.60 | 2.4 | clean | match | pass | pass | pass |
-| CML_BUF_2 | 4 | 4 x 4.98 um, overlapping by 0.83 um | 17.76 | 2.3 | clean | match | pass | pass | pass |
+| CML_BUF_1 | 2 | 2 x 4.98 um, overlapping by 0.83 um | 2 x 16.1 | 46.08 | clean | 8 devices match | pass | pass | 24.3 |
+| CML_BUF_2 | 4 | 4 x 4.98 um, overlapping by 0.83 um | 2 x 7.98 | 37.92 | clean | 8 devices match | pass | pass | 36.7 |
 
-The cells were 12.48 um and 24.00 um wide on the earlier grid of two sites (0.96 um), where every slice line fell on a Metal2 track. signoff's extraction (`--only pex`) also passes, with 14.1 fF of wiring capacitance in CML_BUF_1 and 30.3 fF in CML_BUF_2 (18.6 fF and 42.7 fF before). The run times are for a slice with its stored placement. A fresh placement search takes about the same time, but it can return a mirrored placement, which is why the placements are committed. The kit DRC is `run_drc.py --no_density` (all rules but antennas and density), and the other columns are `signoff run CONFIG --only drc,lvs,abutment,lef,original,pex` with the LEF that `swingport/lef.py` writes to `build/lef/`.
+Without the load resistors, the slices and pins took 9.60 um and 17.76 um, with 14.1 fF and 30.3 fF of wiring capacitance, and signoff's original check passed. That check has not been run on the cells with resistors. The cells were 12.48 um and 24.00 um wide on the earlier grid of two sites (0.96 um), where every slice line fell on a Metal2 track. The extraction also reports the body of each rppd as a floating net (as in CML_BIAS), with about 2.1 fF to VSS. lclayout takes 2 to 6 s per slice with its stored placement, depending on the load of the machine. A fresh placement search takes about the same time, but it can return a mirrored placement, which is why the placements are committed. The DRC, LVS, abutment, LEF and PEX columns come from `signoff run CONFIG --only drc,lvs,abutment,lef,pex` (the kit's DRC deck without antenna and density rules) with the LEF that `swingport/lef.py` writes to `build/lef/`. The load resistors did not change the slices, so the committed placements still hold.
 
-When a cell netlist gains or loses a device, the stored placement no longer matches, and lclayout stops with "Placement for some transistors is not defined". Delete `cells/placements/CELL_slice.json`, run `make layout` to search again, and commit the new file. The flow was also run on two trial variants of the netlists, built under `build/`, one without the level device (7.68 um and 14.40 um) and one with a 0.50 um pMOS gate (10.08 um and 18.72 um), each with a fresh placement, and both passed the signoff checks above except pex, which was not run.
+When a cell netlist gains or loses a MOS device, the stored placement no longer matches, and lclayout stops with "Placement for some transistors is not defined". Delete `cells/placements/CELL_slice.json`, run `make layout` to search again, and commit the new file. The flow was also run on two trial variants of the netlists, built under `build/`, one without the level device (7.68 um and 14.40 um) and one with a 0.50 um pMOS gate (10.08 um and 18.72 um), each with a fresh placement, and both passed the signoff checks of that time except pex, which was not run.
 
 ### DRC runs
 

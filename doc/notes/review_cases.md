@@ -1,6 +1,6 @@
 # Review cases 2 to 4
 
-These notes record what the second review's cases showed in simulation, and what was changed in CML_BIAS and the buffers because of them. Every figure comes from the decks in benches/ on the kit's PSP models, at the corners of the specification (tt: 1.20 V, 25 C, typical resistors; ss: 1.08 V, 125 C, wcs resistors and capacitors). IREF is 50 uA and dV is 0.40 V, both from the sizing table. You can rerun every case with `make review-cases`, which takes about two minutes and prints one line per run, and the DC figures of the bias with `make bias-dc`. The figures below are from both runs on the CML_BIAS netlist that was drawn 184 sites (88.32 um) wide, at J = 0.05 mA/um. The device study has since moved J to 0.06 mA/um, so IREF is now 60 uA and both rppd are shorter. `make review-cases` and `make bias-dc` now run at that point and give other figures, which these notes do not record.
+These notes record what the second review's cases showed in simulation, and what was changed in CML_BIAS and the buffers because of them. Every figure comes from the decks in benches/ on the kit's PSP models, at the corners of the specification (tt: 1.20 V, 25 C, typical resistors; ss: 1.08 V, 125 C, wcs resistors and capacitors). IREF is 50 uA and dV is 0.40 V, both from the sizing table. You can rerun every case with `make review-cases`, which takes about two minutes and prints one line per run, and the DC figures of the bias with `make bias-dc`. The figures below are from both runs on the CML_BIAS netlist that was drawn 184 sites (88.32 um) wide, at J = 0.05 mA/um. The device study has since moved J to 0.06 mA/um, so IREF is now 60 uA and both rppd are shorter. `make review-cases` and `make bias-dc` now run at that point and give other figures, which these notes do not record. The operating-point work has since changed the load, dV, the bias devices and the loop bench; `doc/operating_point.rst` gives the present figures, and the loop runs of `make review-cases` now use its explicit-instance bench.
 
 ## The bias as built
 
