@@ -1,7 +1,7 @@
 * CML_BUF_1 chain toggle bench
 * swingport/toggle.py puts the corner's header and the extracted cells under
 * this line and the run's parameters at the end.
-.param iref=60u dv=0.4 cload=2f period=10n edge=20p tstep=100p tstart=80n tstop=120n
+.param iref=60u dv=0.5 cload=2f period=10n edge=20p tstep=100p tstart=80n tstop=120n
 
 * Supply and the bias cell fed by an ideal reference current
 VDD vdd 0 {vdd}

@@ -4,7 +4,6 @@ import csv
 import math
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
@@ -202,25 +201,13 @@ def least_steering_dv(summaries, steering_min=STEERING_MIN):
 # Sizing
 
 def load_table(path=sim.SIZING):
-    path = Path(path)
+    """The load of the sizing table, as the benches draw it."""
     try:
-        with path.open("rb") as handle:
-            table = tomllib.load(handle)
-    except OSError as error:
-        raise FeasibilityError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise FeasibilityError(f"{path}: {error}") from None
-    try:
-        load = table["load"]
-        found = {"pmos_w_um": float(load["pmos_w_um"]), "pmos_l_um": float(load["pmos_l_um"]),
-                 "resistor": str(load["resistor"]), "resistor_w_um": float(load["resistor_w_um"]),
-                 "resistor_share": float(load["resistor_share"])}
-    except (KeyError, TypeError, ValueError) as error:
-        raise FeasibilityError(f"{path}: [load] lacks or garbles {error}") from None
+        found = sim.load_sizing(path)["load"]
+    except sim.SimError as error:
+        raise FeasibilityError(str(error)) from None
     if found["resistor"] != "rppd":
         raise FeasibilityError(f"{path}: the load resistor is {found['resistor']!r}, and the benches draw rppd")
-    if not 0 < found["resistor_share"] <= 1:
-        raise FeasibilityError(f"{path}: resistor_share {found['resistor_share']} lies outside (0, 1]")
     return found
 
 

@@ -383,12 +383,7 @@ def prepare_folder(folder):
 
     # Under signoff, SPICE_USERINIT_DIR already holds a start-up file with the kit's models
     if not os.environ.get("SPICE_USERINIT_DIR"):
-        init = sim.kit_root() / sim.KIT / "libs.tech" / "ngspice" / ".spiceinit"
-        try:
-            text = init.read_text()
-        except OSError as error:
-            raise LoopError(f"cannot read {init}: {error.strerror}") from None
-        (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+        sim.write_spiceinit(folder)
     return folder
 
 

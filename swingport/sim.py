@@ -174,6 +174,16 @@ def patch(text, replacements, where):
     return text
 
 
+def write_spiceinit(folder):
+    """Copy the kit's ngspice start-up file into folder, keeping ngspice to one thread."""
+    init = kit_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    try:
+        text = init.read_text()
+    except OSError as error:
+        raise SimError(f"cannot read {init}: {error.strerror}") from None
+    (Path(folder) / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+
+
 def prepare(deck, corner, run_dir, cells=(), params=None, patches=None):
     deck = Path(deck)
     run_dir = Path(run_dir)
@@ -184,13 +194,7 @@ def prepare(deck, corner, run_dir, cells=(), params=None, patches=None):
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
 
-    # Copy the kit's model setup and keep ngspice to one thread
-    init = root / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    try:
-        text = init.read_text()
-    except OSError as error:
-        raise SimError(f"cannot read {init}: {error.strerror}") from None
-    (run_dir / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+    write_spiceinit(run_dir)
 
     # Copy the cells beside the deck
     patches = patches or {}

@@ -259,12 +259,7 @@ def chain_swing(kind, rate_ghz, setup, run_dir):
 
     # Give ngspice the kit's start-up file unless signoff has set one
     if not os.environ.get("SPICE_USERINIT_DIR"):
-        init = sim.kit_root() / sim.KIT / "libs.tech" / "ngspice" / ".spiceinit"
-        try:
-            text = init.read_text()
-        except OSError as error:
-            raise ToggleError(f"cannot read {init}: {error.strerror}") from None
-        (run_dir / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+        sim.write_spiceinit(run_dir)
 
     # Write the deck and run it
     deck = run_dir / TEMPLATES[kind].name
