@@ -122,13 +122,13 @@ Bias loops
 
 Both loops are judged with 1, 16 and 64 CML_BUF_1 loads, each an instance line of its own (``python -m swingport.loop``). The loop gain opens the schematic CML_BIAS at its replica's gate and drives extracted loads. A current step into VBN or VBP, on the extracted CML_BIAS, gives a second margin from its overshoot through the second-order relations, which read at most 76.3 degrees when the step does not overshoot. In the sign-off run, the VBN margin with one load at ff was 57.7 degrees with five fingers of gate capacitance on VBN, and eight fingers give:
 
-======== ======================== ======================== ======================
-Loop     tt, 1 / 16 / 64 loads    ss                       ff (-40 C, 1.32 V)
-======== ======================== ======================== ======================
-VBN, AC  73.7 / 84.1 / 90.3       95.6 / 99.2 / 102.0      68.7 / 81.6 / 89.0
-VBN, step 69.9 / >76 / >76        >76                      66.3 / >76 / >76
-VBP, AC  87.1 / 90.1 / 91.8       90.3 / 93.3 / 94.9       85.5 / 88.9 / 90.9
-======== ======================== ======================== ======================
+========== ======================== ======================== ======================
+Loop       tt, 1 / 16 / 64 loads    ss                       ff (-40 C, 1.32 V)
+========== ======================== ======================== ======================
+VBN, AC    73.7 / 84.1 / 90.3       95.6 / 99.2 / 102.0      68.7 / 81.6 / 89.0
+VBN, step  69.9 / >76 / >76         >76                      66.3 / >76 / >76
+VBP, AC    87.1 / 90.1 / 91.8       90.3 / 93.3 / 94.9       85.5 / 88.9 / 90.9
+========== ======================== ======================== ======================
 
 The VBP step does not overshoot at any corner.
 
