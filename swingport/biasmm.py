@@ -1,19 +1,18 @@
 # CML_BIAS mismatch and IREF source
 import argparse
 import concurrent.futures
-import csv
 import math
 import sys
 import time
 from pathlib import Path
 
-from swingport import opfig, sim, spice
+from swingport import opfig, sim, spice, study
 
 RUN_ROOT = sim.ROOT / "build" / "biasmm"
 CSV_PATH = sim.ROOT / "study" / "bias_mismatch.csv"
 SOURCE_DECK = sim.BENCHES / "bias_iref.cir"
 COMMAND = "python -m swingport.biasmm --jobs 2"
-GENERATED = f"# Written by swingport/biasmm.py ({COMMAND}); do not edit."
+GENERATOR = "swingport/biasmm.py"
 
 BIAS = "CML_BIAS"
 BUFFER = "CML_BUF_1"
@@ -85,18 +84,10 @@ def say(text):
 # Netlist text
 
 def _split(words, where):
-    nodes, params = [], {}
-    for word in words:
-        if "=" in word:
-            key, _, value = word.partition("=")
-            if not key or not value:
-                raise BiasError(f"{where}: unreadable parameter {word!r}")
-            params[key.lower()] = value
-        elif params:
-            raise BiasError(f"{where}: {word!r} follows the parameters")
-        else:
-            nodes.append(word)
-    return nodes, params
+    try:
+        return spice.split_words(words)
+    except ValueError as error:
+        raise BiasError(f"{where}: {error}") from None
 
 
 def resize(text, sizes, where="netlist"):
@@ -340,30 +331,20 @@ def csv_rows(summaries):
 
 
 def write_csv(path, rows):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        handle.write(GENERATED + "\n")
-        writer = csv.DictWriter(handle, fieldnames=CSV_COLUMNS, lineterminator="\n")
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: f"{value:.6g}" if isinstance(value, float) else value for key, value in row.items()})
+    try:
+        study.write_csv(path, rows, CSV_COLUMNS, command=COMMAND, generator=GENERATOR, blanks=False)
+    except study.StudyError as error:
+        raise BiasError(str(error)) from None
 
 
 def read_csv(path):
     """Rows of the study file with their numbers read; a garbled file raises."""
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise BiasError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or lines[0] != GENERATED:
-        raise BiasError(f"{path}: the first line does not name its generator")
-    reader = csv.DictReader(lines[1:])
-    if reader.fieldnames != CSV_COLUMNS:
-        raise BiasError(f"{path}: columns {reader.fieldnames}, not {CSV_COLUMNS}")
+        text_rows = study.read_csv(path, generator=GENERATOR, columns=CSV_COLUMNS)
+    except study.StudyError as error:
+        raise BiasError(str(error)) from None
     rows = []
-    for number, row in enumerate(reader, start=3):
+    for number, row in enumerate(text_rows, start=3):
         try:
             values = {key: float(row[key]) for key in ("count", "mean", "sigma", "sigma_pct", "low", "high")}
         except (TypeError, ValueError):
@@ -371,8 +352,6 @@ def read_csv(path):
         if not all(math.isfinite(value) for value in values.values()):
             raise BiasError(f"{path}:{number}: a figure is not finite")
         rows.append(dict(row, **values))
-    if not rows:
-        raise BiasError(f"{path}: no rows")
     return rows
 
 # IREF source bench

@@ -1,6 +1,5 @@
 # Operating-point feasibility map
 import argparse
-import csv
 import math
 import sys
 import time
@@ -13,8 +12,8 @@ STUDY = sim.ROOT / "study"
 RUNS = sim.ROOT / "build" / "feasibility"
 OP_DECK = sim.BENCHES / "feasibility_op.cir"
 HOLD_DECK = sim.BENCHES / "feasibility_hold.cir"
-GENERATED = "# Written by swingport/feasibility.py ({command}); do not edit."
 COMMAND = "python -m swingport.feasibility --jobs 3"
+GENERATOR = "swingport/feasibility.py"
 
 J_GRID = (0.05, 0.06, 0.07)
 DV_GRID = (0.30, 0.35, 0.40, 0.45, 0.50)
@@ -550,49 +549,19 @@ COLUMNS = {
 
 
 def write_csv(path, rows, columns, command=COMMAND):
-    """Write a whole table, through a temporary file so that a failed write leaves no partial table."""
-    path = Path(path)
-    if any(row is None for row in rows):
-        raise FeasibilityError(f"{path}: refusing to write a table with missing rows")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    with partial.open("w", newline="") as handle:
-        handle.write(GENERATED.format(command=command) + "\n")
-        writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore", lineterminator="\n")
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: _format(row.get(key)) for key in columns})
-    partial.replace(path)
-
-
-def _format(value):
-    if value is None:
-        raise FeasibilityError("a figure of the table is missing")
-    if isinstance(value, float):
-        return f"{value:.6g}"
-    return value
+    """Write a whole table; a missing row or figure leaves no table."""
+    try:
+        study.write_csv(path, rows, columns, command=command, generator=GENERATOR, blanks=False)
+    except study.StudyError as error:
+        raise FeasibilityError(str(error)) from None
 
 
 def read_csv(path, columns):
     """Rows of a feasibility CSV; the generator line, the header and every field must be there."""
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise FeasibilityError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or not lines[0].startswith("# Written by swingport/feasibility.py"):
-        raise FeasibilityError(f"{path}: the first line does not name its generator")
-    reader = csv.DictReader(lines[1:])
-    if reader.fieldnames != columns:
-        raise FeasibilityError(f"{path}: the header is not the one feasibility.py writes")
-    rows = []
-    for number, row in enumerate(reader, start=3):
-        if None in row or any(value is None for value in row.values()):
-            raise FeasibilityError(f"{path}:{number}: the row has {len(row)} fields, not {len(columns)}")
-        rows.append(row)
-    if not rows:
-        raise FeasibilityError(f"{path}: no rows")
-    return rows
+        return study.read_csv(path, generator=GENERATOR, columns=columns)
+    except study.StudyError as error:
+        raise FeasibilityError(str(error)) from None
 
 
 # Summary

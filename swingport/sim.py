@@ -333,17 +333,10 @@ def _device(path, number, words):
     where = f"{path}:{number}"
     if words[0][0].upper() != "X":
         raise SimError(f"{where}: {words[0]} is no subcircuit call; devices are written as kit subcircuits")
-    nodes, params = [], {}
-    for word in words[1:]:
-        if "=" in word:
-            key, _, value = word.partition("=")
-            if not key or not value:
-                raise SimError(f"{where}: unreadable parameter {word!r}")
-            params[key.lower()] = value
-        elif params:
-            raise SimError(f"{where}: {word!r} follows the parameters")
-        else:
-            nodes.append(word)
+    try:
+        nodes, params = spice.split_words(words[1:])
+    except ValueError as error:
+        raise SimError(f"{where}: {error}") from None
     if len(nodes) < 2:
         raise SimError(f"{where}: {words[0]} names no model")
     model = nodes.pop()

@@ -107,18 +107,15 @@ def _model(words):
     return nodes[-1].lower() if nodes else None
 
 
-def _split(words):
-    nodes = [w for w in words[1:] if "=" not in w]
-    params = {}
-    for word in words[1:]:
-        if "=" in word:
-            key, _, value = word.partition("=")
-            params[key.lower()] = value
-    return nodes, params
+def _split(words, where):
+    try:
+        return spice.split_words(words[1:])
+    except ValueError as error:
+        raise NetlistError(f"{where}: {error}") from None
 
 
 def _resistor(words, where):
-    nodes, params = _split(words)
+    nodes, params = _split(words, where)
     if len(nodes) != 4:
         raise NetlistError(f"{where}: expected two ends, a body and a model, got {' '.join(nodes)}")
     for key in ("w", "l"):
@@ -139,7 +136,7 @@ def _resistor(words, where):
 
 
 def _device(words, where):
-    nodes, params = _split(words)
+    nodes, params = _split(words, where)
     if len(nodes) != 5:
         raise NetlistError(f"{where}: expected drain, gate, source, bulk and a model, got {' '.join(nodes)}")
     model = nodes[4].lower()

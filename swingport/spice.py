@@ -28,3 +28,19 @@ def logical_lines(text):
             continue
         lines.append((line_number, stripped))
     return lines
+
+
+def split_words(words):
+    """Nodes and parameters (name lower-cased, value as written) of a device line's words after its name."""
+    nodes, params = [], {}
+    for word in words:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            if not key or not value:
+                raise ValueError(f"unreadable parameter {word!r}")
+            params[key.lower()] = value
+        elif params:
+            raise ValueError(f"{word!r} follows the parameters")
+        else:
+            nodes.append(word)
+    return nodes, params

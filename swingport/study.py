@@ -3,7 +3,6 @@ import argparse
 import csv
 import math
 import os
-import re
 import sys
 import time
 import tomllib
@@ -670,15 +669,27 @@ def choose(rows, topology="level", wiring_kind="drawn"):
 
 # Files
 
-def write_csv(path, rows, columns, command="make study", generator="swingport/study.py"):
+def write_csv(path, rows, columns, command="make study", generator="swingport/study.py", blanks=True):
+    """Write a whole table under its generator line, through a temporary file so that a failed write leaves none.
+
+    With blanks false, a row that lacks a figure is refused."""
     path = Path(path)
+    if any(row is None for row in rows):
+        raise StudyError(f"{path}: refusing to write a table with missing rows")
+    if not blanks:
+        for row in rows:
+            missing = [key for key in columns if row.get(key) is None]
+            if missing:
+                raise StudyError(f"{path}: a row lacks {', '.join(missing)}")
     path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
+    partial = path.with_name(path.name + ".partial")
+    with partial.open("w", newline="") as handle:
         handle.write(GENERATED.format(generator=generator, command=command) + "\n")
         writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore", lineterminator="\n")
         writer.writeheader()
         for row in rows:
             writer.writerow({key: _format(row.get(key)) for key in columns})
+    partial.replace(path)
 
 
 def _format(value):
@@ -689,16 +700,23 @@ def _format(value):
     return value
 
 
-def read_csv(path):
-    """Rows of a study CSV, with its generator line skipped; every field stays text."""
+def read_csv(path, generator="swingport/study.py", columns=None):
+    """Rows of a CSV that generator wrote, with its generator line skipped; every field stays text."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise StudyError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or not re.match(r"# Written by swingport/\w+\.py \(", lines[0]):
-        raise StudyError(f"{path}: the first line does not name its generator")
-    rows = list(csv.DictReader(lines[1:]))
+    if not lines or not lines[0].startswith(f"# Written by {generator} ("):
+        raise StudyError(f"{path}: the first line does not name its generator {generator}")
+    reader = csv.DictReader(lines[1:])
+    if columns is not None and reader.fieldnames != list(columns):
+        raise StudyError(f"{path}: columns {reader.fieldnames}, not {list(columns)}")
+    rows = []
+    for number, row in enumerate(reader, start=3):
+        if None in row or any(value is None for value in row.values()):
+            raise StudyError(f"{path}:{number}: the row has {len(row)} fields, not {len(reader.fieldnames)}")
+        rows.append(row)
     if not rows:
         raise StudyError(f"{path}: no rows")
     return rows

@@ -93,7 +93,7 @@ def test_rppd_length_against_the_model():
 
 @pytest.fixture(scope="module")
 def committed():
-    rows = study.read_csv(loadstudy.OUT)
+    rows = study.read_csv(loadstudy.OUT, generator="swingport/loadstudy.py", columns=loadstudy.COLUMNS)
     assert rows, "study/load.csv is empty"
     return rows
 

@@ -43,7 +43,7 @@ def test_nominal_point_against_the_bias_bench(table):
 
 
 def test_committed_rows_are_complete():
-    rows = study.read_csv(oppoint.OUT)
+    rows = study.read_csv(oppoint.OUT, generator="swingport/oppoint.py", columns=oppoint.COLUMNS)
     for nf in oppoint.FINGERS:
         seeds = sorted(int(row["seed"]) for row in rows if int(row["nf"]) == nf and row["corner"] == "tt")
         assert seeds == [0] + list(oppoint.SEEDS), f"nf {nf}: seeds {seeds}"

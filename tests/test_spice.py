@@ -28,3 +28,18 @@ def test_continuation_first_fails():
     print("a continuation before any statement must fail")
     with pytest.raises(ValueError, match="line 1"):
         spice.logical_lines("+ a b\n")
+
+
+def test_split_words_of_a_device_line():
+    assert spice.split_words(["d", "g", "s", "b", "sg13_lv_nmos", "W=0.5u", "l=0.13u"]) == \
+        (["d", "g", "s", "b", "sg13_lv_nmos"], {"w": "0.5u", "l": "0.13u"})
+
+
+@pytest.mark.parametrize("words, message", [
+    (["d", "w=0.5u", "g"], "'g' follows the parameters"),
+    (["d", "=0.5u"], "unreadable parameter"),
+    (["d", "w="], "unreadable parameter"),
+])
+def test_split_words_refuses_garbled_lines(words, message):
+    with pytest.raises(ValueError, match=message):
+        spice.split_words(words)

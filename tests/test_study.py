@@ -314,3 +314,27 @@ def test_clock_rate_against_a_single_pole(chain_runs):
           f"one pole gives {expected:.2f} at x = {share:.2f}")
     assert close(ratio, expected, 0.3)
     assert clock["rate_gbps"] > prbs["rate_gbps"]
+
+
+def test_read_csv_takes_only_its_generator(tmp_path):
+    print("a table that another module wrote, or one with other columns or a short row, must fail")
+    path = tmp_path / "load.csv"
+    study.write_csv(path, [{"a": 1.0, "b": 2.0}], ["a", "b"], command="python -m swingport.loadstudy",
+                    generator="swingport/loadstudy.py")
+    assert study.read_csv(path, generator="swingport/loadstudy.py") == [{"a": "1", "b": "2"}]
+    with pytest.raises(study.StudyError, match="does not name its generator swingport/study.py"):
+        study.read_csv(path)
+    with pytest.raises(study.StudyError, match="columns"):
+        study.read_csv(path, generator="swingport/loadstudy.py", columns=["a", "c"])
+    path.write_text(path.read_text() + "3\n")
+    with pytest.raises(study.StudyError, match="the row has 2 fields"):
+        study.read_csv(path, generator="swingport/loadstudy.py")
+
+
+def test_write_csv_without_blanks_refuses_a_missing_figure(tmp_path):
+    path = tmp_path / "table.csv"
+    with pytest.raises(study.StudyError, match="a row lacks b"):
+        study.write_csv(path, [{"a": 1.0}], ["a", "b"], blanks=False)
+    assert not path.exists()
+    study.write_csv(path, [{"a": 1.0}], ["a", "b"])
+    assert path.read_text().splitlines()[-1] == "1,"
