@@ -35,7 +35,7 @@ This table follows each finding of the plan's design review to the fix that swin
    * - DR5
      - high
      - lclayout 0.0.18 crashes with KLayout 0.30, finds no placement for 16 separate fingers within 300 s, and its contacted gate pitch exceeds the site.
-     - lclayout runs in its own environment with KLayout 0.29 on one unit slice per cell, under a time limit, with stored placements; klayout.db arrays Nf slices and puts the pins on the 0.24 um tracks.
+     - lclayout runs in its own environment with KLayout 0.29 on one unit slice per cell, under a time limit, with stored placements; klayout.db arrays Nf slices and puts the pins on the tech LEF's Metal2 tracks at 0.48 k um from the cell's left edge (``doc/wiring.rst``).
      - ``make`` runs lclayout on every slice and prints each run time; ``tests/test_slice.py``; the scan of every layout and committed LEF for height, sites, bias tracks and pin pairs (``make layout-scan``, ``tests/test_layoutscan.py``).
    * - DR6
      - high
@@ -130,3 +130,69 @@ Runs on the landed cells at J 0.06 mA/um raised six more cases before dV, the lo
      - ``benches/bias_loop.cir`` loaded the loops with ``m=`` on CML_BUF_1, which ngspice lets replace the inner ``m=2``, so every load was half the one meant, and the VBN margin at ff was 66.4 degrees.
      - The loads are explicit instance lines (``python -m swingport.loop``), ff at -40 C and 1.32 V is a corner of ``signoff/cml.toml``, and VBN carries eight fingers of gate capacitance instead of five, which was 57.7 degrees with one load at ff at dV 0.50 V.
      - The ``bias_vbn_margin`` and ``bias_vbp_margin`` rows for 1, 16 and 64 loads at tt, ss and ff (least 68.7 degrees), with the ``_step_margin`` rows from a current step beside them (least 66.3 degrees).
+
+Cases of the wiring review
+--------------------------
+
+Before the cells' wiring was rebuilt, a reviewer who had only the wiring issue's requirements and the first plan (the rules of ``doc/wiring.rst``) tried to break the plan with concrete cases. The table gives each case that held and what the rebuilt cells carry. Figures come from ``make wiring`` and ``signoff run`` on the rebuilt cells unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+   * - W-1
+     - A pin on row 2 or 7 that covers one more Metal3 crossing is 0.71 um long, 0.142 um2 at 0.20 um wide, under M2.d (0.144 um2).
+     - A pin is its Via2 landing grown evenly to at least 0.72 um (W4).
+     - ``tests/test_finish.py`` (the pin span cases at the band and beside other Metal2), and signoff drc of every cell.
+   * - W-2
+     - Inner straps on rows 1 and 8 come within 0.32 um (Metal3) and 0.275 um (Metal2 landing) of a row edge, where the ORFS platform's PDN drops via stacks whose pads reach 0.145 um into the row.
+     - The block joins its Metal1 rails to a core ring outside the rows, so no stack lands on a cell, and the rule is written down for every block (``doc/wiring.rst``). A ring-fed row of 0.2 mA drops about 1 mV.
+     - The routed block's DRC and LVS (signoff ``routed``). Open for a block with TopMetal1 stripes over the rows: ``project:layout:inner_straps_near_rails``.
+   * - W-3
+     - The first LEF rule left a pin net's Metal2 that reaches the pin only through a strap neither pin nor obstruction.
+     - A pin is the Metal2 that touches it and the Metal3 strap joined to it by a Via2; every other shape, a pin net's slice pads included, is an obstruction (W9).
+     - ``tests/test_lef.py`` (a touching landing joins the pin, a strap over the pin's Via2 joins it and another strap stays an obstruction, two pins on one shape fail) and signoff lef.
+   * - W-4
+     - The rows beside a pin's strap carry other straps, so the extra crossings of the first W4 gave the router no access.
+     - Pins are no longer than their landing and the area rule; the strap is part of the pin in the LEF, so the router can reach it on Metal3 and from Metal4.
+     - The routed block's detailed-route violation count (``doc/block.rst``).
+   * - W-5
+     - The ORFS platform's tracks (Metal2 at 0.42 um, Metal3 at 0.48 um) and its 17.5 um core margin put neither the pins nor the straps on a track.
+     - The block sets its own tracks (Metal2 0.48 um, Metal3 0.42 um) and puts the core origin on both grids.
+     - ``block/central.tcl`` and ``doc/block.rst``.
+   * - W-6
+     - VBN and VBP straps ran 30 um over the left load, about 1.7 fF each, half the cell's target.
+     - Both loads sit right of the slices in two lanes, so the bias straps end at the slices. CML_BUF_1 narrows from 53.76 to 32.16 um.
+     - CML_BUF_1's VBN and VBP Cw fall from 4.03 and 3.86 fF to 3.18 and 3.50 fF (``doc/wiring/CML_BUF_1.rst``); signoff drc, lvs and abutment of the two-lane cells.
+   * - W-7
+     - No row order that W5, W7 and W8 allow gives X and X_N the same neighbours, so W10 cannot be met by choosing rows.
+     - Not fixed. The finishing step weighs adjacent signal straps in its choice, and the wiring table lists each coupling pair.
+     - Pending: ``project:wiring:pair_coupling`` (7 of 16 pairs of CML_BUF_1 and 8 of 16 of CML_BUF_2 over 20%).
+   * - W-8
+     - Y and Y_N pads are not symmetric in a slice, so their straps differ in length.
+     - The finishing step adds twice the difference of each pair's strap lengths to its cost, and both loads end at one column.
+     - Pending: ``project:wiring:pair_node`` (Y 2.26 against Y_N 3.32 fF in CML_BUF_1).
+   * - W-9
+     - VBN and VBP pins run the whole band, against "no longer than access needs".
+     - Kept: a bias net's capacitance loads no signal, the pins add about 0.2 fF each, and the router can reach them on every Metal3 row (W2).
+     - signoff lef and the layout scan.
+   * - W-10
+     - The plan set no keep-out at the cells' sides.
+     - Every layer keeps half its spacing from a cell's sides (W1), as before.
+     - signoff abutment, every pair of cells in every flip with three kit cells.
+   * - W-11
+     - The plan did not say which rows CML_BIAS's ten inner nets may use.
+     - CML_BIAS follows W5: rows 1 to 8 for inner nets, 2 to 7 for IREF, VBN and VBP.
+     - ``tests/test_draw.py`` (Metal3 rows on the 0.42 um grid, pins in the band).
+   * - W-12
+     - Few adjacent free track pairs lie among the slices.
+     - The finishing step searches every pair and fails with a message when none fits.
+     - ``tests/test_finish.py`` (a wall of Metal2 leaves no pair).
+   * - W-13
+     - A flipped cell puts X right of X_N and VBN next to its right edge.
+     - Accepted and written down in ``doc/wiring.rst``.
+     - The routed block places flipped rows.

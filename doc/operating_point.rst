@@ -81,7 +81,7 @@ pMOS + rppd, 0.8     1.16, 0.445 V, 366    1.17, 0.444 V, 359    1.15, 0.445 V, 
 
 Only a load with a resistor beside the pMOS keeps the swing of a one-sigma-low tail in the band (0.425 V at dV 0.50 V), and it also settles 14% sooner. The mission asks for pMOS active loads, so this is a departure from it: the pMOS still sets the swing through VBP, but it carries only 0.2 of the current. The rppd is the kit's, w 0.5 um and straight, and its length is the swing reference's (16.08 um in CML_BIAS) times the reference current over 0.8 of the cell's tail current: 20.13 um in CML_BUF_1 and 10.0 um in CML_BUF_2. Because both are rppd, their ratio holds at every corner and temperature, and VBP only trims the pMOS's share. The VBP loop sets VBP to 0.58 V at tt, 0.47 V at ss and 0.72 V at ff (``make bias-dc`` and ``signoff sim signoff/cml.toml bias_dc --corner ff``), inside the range of its amplifier.
 
-The resistors cost area. lclayout cannot draw them, so the finishing step draws them from the kit's PCell beside the slices, and CML_BUF_1 grows from 9.60 to 53.76 um and CML_BUF_2 from 17.76 to 41.76 um. The row above the resistors is empty.
+The resistors cost area. lclayout cannot draw them, so the finishing step draws them from the kit's PCell beside the slices, and CML_BUF_1 grew from 9.60 to 53.76 um and CML_BUF_2 from 17.76 to 41.76 um with both resistors in one lane. The wiring change put them in two lanes, one above the other, which brings the two cells to 32.16 and 30.72 um (``doc/wiring.rst``).
 
 Bias devices and the reference source
 -------------------------------------

@@ -18,9 +18,16 @@ def build(netlist_path, out_path, work, cell=CELL, klayout="klayout"):
 
     # Draw, with the kit's rppd PCell run in the work folder
     result = draw.draw(netlist, rule_table.load(), draw.KitResistors(Path(work) / "pcell", klayout))
-    used = sorted({found.track for found in result.routes.values() if found.track is not None})
+    rows = result.geometry.rows
+    used = sorted({rows[found.track] for found in result.routes.values() if found.track is not None})
     print(f"bias_layout: placed in {result.plan.sites} sites ({result.width_um:.2f} um), pMOS row shifted "
-          f"{result.plan.shift} sites after {result.attempts} routing attempts, Metal3 tracks used {used}")
+          f"{result.plan.shift} sites after {result.attempts} routing attempts, Metal3 rows used {used}")
+
+    # Report each pin's track and extent
+    for net, k in sorted(result.plan.pins.items(), key=lambda item: item[1]):
+        low, high = result.routes[net].risers[k]
+        print(f"bias_layout: pin {net} on Metal2 at x {result.geometry.track_x(k) / 1000:.2f} um, "
+              f"y {low / 1000:.3f} to {high / 1000:.3f} um")
 
     # Write the finished cell
     out_path = Path(out_path)

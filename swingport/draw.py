@@ -30,8 +30,12 @@ RULES_USED = [
 ]
 
 GRID = 5
-M3_PITCH = 420
 KLAYOUT_MINUTES = 2
+PAIR_SUFFIX = "_N"
+
+# The drawer's track 0 is the template's Metal2 track 1, because no Metal2 may
+# lie on the track at the cell's left edge
+FIRST_TRACK = 1
 
 
 class DrawError(Exception):
@@ -247,7 +251,8 @@ class Geometry:
         self.rules = rules
         self.height = nm(template.HEIGHT_UM)
         self.site = nm(template.SITE_UM)
-        self.track_offset = nm(template.TRACK_OFFSET_UM)
+        self.track_offset = nm(template.pin_x(FIRST_TRACK))
+        self.pin_band = tuple(nm(y) for y in template.PIN_BAND_UM)
         self.rail = nm(template.RAIL_HALF_UM)
         self.psd_tap_top = nm(template._PSD_TAP[3])
         self.psd_pmos = (nm(template._PSD_PMOS[1]), nm(template._PSD_PMOS[3]))
@@ -290,13 +295,12 @@ class Geometry:
         self.m1_pad_length = max(_up(r("M1.d") * 1000 / (2 * self.m1_pad_half)),
                                  2 * (self.via1_half + self.via1_endcap))
 
-        # Keep every inner Metal2 and Metal3 end half a space inside the top and bottom edges
+        # Put Metal3 on the tech LEF's rows whose Via2 landings keep half a space inside the top and bottom edges
         self.edge = _up(max(self.m2_space, self.m3_space) / 2)
-        self.tracks = []
-        y = self.edge + r("V2.c1") + self.via2_half
-        while y + self.m2_reach <= self.height - self.edge:
-            self.tracks.append(y)
-            y += M3_PITCH
+        pitch = nm(template.METAL3_PITCH_UM)
+        self.rows = [j for j in range(self.height // pitch + 1)
+                     if pitch * j - self.m2_reach >= self.edge and pitch * j + self.m2_reach <= self.height - self.edge]
+        self.tracks = [nm(template.metal3_y(j)) for j in self.rows]
         self.rail_via = {"VSS": self.edge + self.m2_reach, "VDD": self.height - self.edge - self.m2_reach}
 
         # Resistor band between the implants of the tap strip and the pMOS half
@@ -305,6 +309,34 @@ class Geometry:
 
     def track_x(self, k):
         return self.track_offset + self.site * k
+
+    def strap_tracks(self, pinned):
+        """Indices of the Metal3 tracks a net may take; a net with a pin keeps its Via2 landings in the pin band."""
+        low, high = self.pin_band
+        return [index for index, y in enumerate(self.tracks)
+                if not pinned or (y - self.m2_reach >= low and y + self.m2_reach <= high)]
+
+    def pin_span(self, net, ys):
+        """Bottom and top of a Metal2 pin: the whole pin band for a bias pin or a pin with nothing to reach, else the
+        landings at ys and one more Metal3 crossing on each side where the band allows."""
+        low, high = self.pin_band
+        if net in template.BIAS_PIN_TRACKS or not ys:
+            return (low, high)
+        crossings = [self.tracks[index] for index in self.strap_tracks(True)]
+        below = [y for y in crossings if y < min(ys)]
+        above = [y for y in crossings if y > max(ys)]
+        bottom = (max(below) if below else min(ys)) - self.m2_reach
+        top = (min(above) if above else max(ys)) + self.m2_reach
+
+        # Grow a pin with a crossing on one side only to the least Metal2 area, inside the band
+        short = self.m2_min_length - (top - bottom)
+        if bottom >= low and top <= high and short > 0:
+            grown = min(high, top + short)
+            bottom, top = max(low, bottom - (short - (grown - top))), grown
+        if bottom < low or top > high or top - bottom < self.m2_min_length:
+            raise RoutingError(f"the pin of net {net} does not fit the pin band {low / 1000:g} to {high / 1000:g} um "
+                               f"around its vias at {', '.join(f'{y / 1000:g}' for y in sorted(ys))} um")
+        return (bottom, top)
 
     def half(self, kind, w):
         """Activ, contact and gate rows of one device half, in nm."""
@@ -469,13 +501,17 @@ def resistor_slot(device, geometry, resistors):
     if device.bends:
         raise DrawError(f"{device.name}: bent rppd (b={device.bends}) cannot be drawn in a row; give b=0 and the full l")
     site, margin = geometry.site, geometry.resistor_margin
+
+    # Measure from half a site left of the slot's first track, where a MOS slot's first site begins, so that
+    # resistor and MOS slots keep the same margins to their neighbours
+    origin = geometry.track_x(0) - site // 2
     left = 1
-    while geometry.track_x(left) + shape.extent.left < margin:
+    while geometry.track_x(left) - origin + shape.extent.left < margin:
         left += 1
     right_x = geometry.track_x(left) + shape.span
     right = math.ceil((right_x - geometry.track_offset) / site)
     end = max(geometry.track_x(left) + shape.extent.right + margin, geometry.track_x(right) + geometry.m2_reach + geometry.m1_space // 2 + GRID)
-    return shape, left, right, math.ceil(end / site)
+    return shape, left, right, math.ceil((end - origin) / site)
 
 
 def _rows(netlist, geometry, resistors):
@@ -492,15 +528,29 @@ def _rows(netlist, geometry, resistors):
 
 
 def pin_tracks(netlist):
-    """Metal2 pin tracks: VBN on the first, VBP on the second, the other signal ports after them."""
+    """Drawer tracks of the Metal2 pins: VBN and VBP on the template's bias tracks, the other signal ports on the
+    next free tracks in port order, each X directly left of its X_N."""
     signals = [port for port in netlist.ports if port not in SUPPLIES]
-    ordered = [port for port in ("VBN", "VBP") if port in signals] + [port for port in signals if port not in ("VBN", "VBP")]
-    return {port: index for index, port in enumerate(ordered)}
+    pins = {port: track - FIRST_TRACK for port, track in template.BIAS_PIN_TRACKS.items() if port in signals}
+    groups = []
+    for port in signals:
+        true = port[:-len(PAIR_SUFFIX)] if port.endswith(PAIR_SUFFIX) else None
+        if port in pins or (true in signals and true not in pins):
+            continue
+        complement = port + PAIR_SUFFIX
+        groups.append([port] + ([complement] if complement in signals and complement not in pins else []))
+    k = 0
+    for group in groups:
+        while any(k + step in pins.values() for step in range(len(group))):
+            k += 1
+        for step, port in enumerate(group):
+            pins[port] = k + step
+    return pins
 
 
 def plan(netlist, geometry, rows, shift):
     pins = pin_tracks(netlist)
-    start = len(pins)
+    start = max(pins.values(), default=-1) + 1
 
     # Place both rows after the pin tracks, the upper one shifted right
     slots = [Slot(one.kind, one.device, one.finger, one.sites, 0, one.shape, one.flip) for one in rows[0] + rows[1]]
@@ -511,7 +561,7 @@ def plan(netlist, geometry, rows, shift):
         for slot in row:
             slot.start, position = position, position + slot.sites
             cover[upper_row].update(range(slot.start, position))
-    sites = max([start + 1] + [slot.start + slot.sites for slot in slots])
+    free = max([start] + [slot.start + slot.sites for slot in slots])
 
     # Join a drain or source to the same net of the next finger by Metal1, and keep one terminal of the two
     found = {id(slot): _slot_terminals(slot, geometry) for slot in slots}
@@ -544,10 +594,12 @@ def plan(netlist, geometry, rows, shift):
     # Add a rail tap slot at the right end for the supply terminals left over
     tapped = sorted({terminal.net for terminal in terminals if terminal.net in SUPPLIES})
     if tapped:
-        slots.append(Slot("tap", sites=1, start=sites))
-        terminals += [Terminal(net, sites, geometry.rail_via[net], "tap", "tap") for net in tapped]
-        sites += 1
-    return Plan(sites, slots, pins, terminals, links, shift, bridges)
+        slots.append(Slot("tap", sites=1, start=free))
+        terminals += [Terminal(net, free, geometry.rail_via[net], "tap", "tap") for net in tapped]
+        free += 1
+
+    # End the cell one site after the last track, which then lies a site inside the right edge
+    return Plan(free + 1, slots, pins, terminals, links, shift, bridges)
 
 
 def mos_terminals(slot, geometry):
@@ -613,9 +665,9 @@ def _net_route(net, terminals, pin, track, geometry, width):
     for terminal in terminals:
         by_track.setdefault(terminal.k, []).append(terminal.y)
     middle = geometry.height // 2
-    if pin is not None:
-        route.risers[pin] = (geometry.edge, geometry.height - geometry.edge)
     if track is None:
+        if pin is not None:
+            route.risers[pin] = geometry.pin_span(net, by_track.get(pin, []))
         for k, ys in by_track.items():
             if len(ys) > 1 or pin == k:
                 route.vias1 += [(k, y) for y in ys]
@@ -623,6 +675,8 @@ def _net_route(net, terminals, pin, track, geometry, width):
                     route.risers[k] = _riser(ys, geometry, min(ys) < middle)
         return route
     y_track = geometry.tracks[track]
+    if pin is not None:
+        route.risers[pin] = geometry.pin_span(net, by_track.get(pin, []) + [y_track])
     for k, ys in by_track.items():
         route.vias1 += [(k, y) for y in ys]
         route.vias2.append((k, y_track))
@@ -649,8 +703,15 @@ def _net_route(net, terminals, pin, track, geometry, width):
     return route
 
 
+def complements(one, other):
+    return one == other + PAIR_SUFFIX or other == one + PAIR_SUFFIX
+
+
 def _clash(one, other, geometry):
-    """What of other comes too near to one, or None."""
+    """What of other comes too near to one, or None. True and complement straps never take adjacent rows."""
+    if one.track is not None and other.track is not None and abs(one.track - other.track) == 1 \
+            and complements(one.net, other.net):
+        return f"the strap of {other.net} on the next row"
     for k, interval in one.risers.items():
         near = other.risers.get(k)
         if near and _overlap(interval, near, geometry.m2_space):
@@ -695,7 +756,7 @@ def route(terminals, pins, geometry, width, limit=20000):
     options, reasons = {}, {}
     for net in sorted(spread, key=extent):
         ys = [terminal.y for terminal in by_net[net]]
-        order = sorted(range(len(geometry.tracks)),
+        order = sorted(geometry.strap_tracks(net in pins),
                        key=lambda index: (sum(abs(geometry.tracks[index] - y) for y in ys), index))
         options[net] = {}
         for index in order:
@@ -821,9 +882,10 @@ def _draw_mos(cell, layout, geometry, slot, vias):
             _via1(cell, layout, geometry, track, y)
 
 
-def draw_resistor(cell, layout, geometry, slot, vias):
+def draw_resistor(cell, layout, geometry, slot, vias, y=None):
+    """Draw a resistor slot with its heads' centres at y (default the middle of the resistor band)."""
     shape, left, right = slot.shape
-    y = sum(geometry.resistor_band) // 2
+    y = sum(geometry.resistor_band) // 2 if y is None else y
     move = db.Trans(geometry.track_x(slot.start + left), y)
     for (number, datatype), region in shape.regions.items():
         cell.shapes(layout.layer(number, datatype)).insert(region.transformed(move))
@@ -864,10 +926,9 @@ def _draw_routes(cell, layout, geometry, routes, pins):
         for box in found.metal3:
             _box(cell, layout, "Metal3", *box)
     for net, k in pins.items():
-        x = geometry.track_x(k) / 1000
-        half = geometry.m2_half / 1000
-        template.pin(layout, cell, "Metal2", (x - half, geometry.edge / 1000, x + half,
-                                              (geometry.height - geometry.edge) / 1000), net)
+        x, half = geometry.track_x(k), geometry.m2_half
+        low, high = routes[net].risers[k]
+        template.pin(layout, cell, "Metal2", ((x - half) / 1000, low / 1000, (x + half) / 1000, high / 1000), net)
 
 
 @dataclass
@@ -877,6 +938,7 @@ class Result:
     plan: Plan
     routes: dict
     attempts: int
+    geometry: Geometry = None
 
     @property
     def width_um(self):
@@ -1004,4 +1066,4 @@ def draw(netlist, rules=None, resistors=None, widest=None):
         x, rail = geometry.track_x(terminal.k), -geometry.rail if terminal.net == "VSS" else geometry.height + geometry.rail
         _box(cell, layout, "Metal1", x - p, min(terminal.y, rail), x + p, max(terminal.y, rail))
     _draw_routes(cell, layout, geometry, routes, layout_plan.pins)
-    return Result(layout, cell, layout_plan, routes, attempts)
+    return Result(layout, cell, layout_plan, routes, attempts, geometry)

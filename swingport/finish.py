@@ -17,11 +17,13 @@ PCELL_DIR = ROOT / "build" / "lclayout" / "pcell"
 # Cells that klayout.db draws whole, with the reason; none so far
 FALLBACK = {}
 
-BIAS_TRACKS = {"VBN": 0, "VBP": 1}
+BIAS_TRACKS = template.BIAS_PIN_TRACKS
 SUPPLIES = ("VDD", "VSS")
 SLICE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")
 UNIT_LAYERS = SLICE_LAYERS + ("Via2",)
-STRAP_PITCH = 420
+STRAP_PITCH = round(template.METAL3_PITCH_UM * 1000)
+PIN_PITCH = round(template.METAL2_PITCH_UM * 1000)
+PIN_BAND = tuple(round(value * 1000) for value in template.PIN_BAND_UM)
 EDGE_KEEP = 105
 
 # Search bounds: row assignments kept, and those tried for room for the pins
@@ -33,13 +35,14 @@ SPACING = {"Activ": "Act.b", "GatPoly": "Gat.b", "Cont": "Cnt.b", "Metal1": "M1.
            "Via1": "V1.b", "Metal2": "M2.b", "Via2": "V2.b", "Metal3": "M3.b"}
 
 DRAWN_BY_KLAYOUT = [
-    "VBN and VBP Metal2 tracks and pins on the first two tracks",
+    "VBN and VBP Metal2 pins on the tracks at 0.48 and 0.96 um",
     "Metal2 end caps along the column at every Via1 of the slice",
     "Metal2 runs from each slice pin pad along its column to the strap of its net",
-    "Metal3 straps and Via2 joining the nets of all slices",
-    "Metal2 pins with labels for the signal ports, on free tracks among the slices",
-    "the load rppd resistors from the kit's PCell, right of the slices, each tied to the VDD rail in Metal1 "
-    "and to its output strap through Via1, Metal2 and Via2",
+    "Metal3 straps on the 0.42 um grid and Via2 joining the nets of all slices",
+    "short Metal2 pins with labels for the signal ports, on free 0.48 um tracks among the slices",
+    "the load rppd resistors from the kit's PCell in two lanes right of the slices, output ends towards them, "
+    "each tied to the VDD rail in Metal1 and to its output strap through Via1, Metal2 and Via2",
+    "the pMOS half's pSD and NWell cleared over the loads, keeping the NWell of the VDD tie",
     "tap strips with contacts under both rails (template)",
     "NWell, pSD of the pMOS half and of the ptap (template)",
     "Metal1 rails with VDD and VSS pins and labels, in place of the slice's rails (template)",
@@ -131,13 +134,10 @@ def cell_ports(cell, cells_dir=CELLS):
     return ports, resistors
 
 
-def load_slots(cell, resistors, start, geometry, kit, strapped):
-    """Slots of the load resistors from site start on, and the site after the last.
-    Every other resistor is turned, so that the output ends of a pair face each
-    other and both output straps reach about equally far. strapped holds the
-    nets that have a Metal3 strap."""
-    loads, loaded = [], {}
-    for index, resistor in enumerate(resistors):
+def load_sides(cell, resistors, strapped):
+    """The load resistors by lane: the true output's in the lower lane, the complement's in the upper."""
+    sides = {}
+    for resistor in resistors:
         ends = [resistor.plus, resistor.minus]
         if ends.count("VDD") != 1 or resistor.bulk != "VSS":
             raise FinishError(f"{cell}: {resistor.name} joins {' and '.join(ends)} over {resistor.bulk}, "
@@ -145,24 +145,59 @@ def load_slots(cell, resistors, start, geometry, kit, strapped):
         output = ends[1 - ends.index("VDD")]
         if output.upper() not in strapped:
             raise FinishError(f"{cell}: {resistor.name} ends on {output}, which has no strap")
-        if output.upper() in loaded:
-            raise FinishError(f"{cell}: {loaded[output.upper()]} and {resistor.name} both load {output}")
-        loaded[output.upper()] = resistor.name
+        side = "upper" if output.upper().endswith("_N") else "lower"
+        if side in sides:
+            raise FinishError(f"{cell}: {sides[side][0].name} and {resistor.name} both load the "
+                              f"{'complement' if side == 'upper' else 'true'} output")
         w, l = nm(resistor.w_um), nm(resistor.l_um)
         if w % draw.GRID or l % draw.GRID or abs(resistor.w_um * 1000 - w) > 1e-3 \
                 or abs(resistor.l_um * 1000 - l) > 1e-3:
             raise FinishError(f"{cell}: {resistor.name} w={resistor.w_um:g} um l={resistor.l_um:g} um "
                               f"is off the {draw.GRID} nm grid")
-        nets = ("VDD", output) if index % 2 == 0 else (output, "VDD")
-        device = draw.Device(resistor.name, resistor.model, "rppd", nets + (resistor.bulk,), w, l, 1,
-                             resistor.bends)
-        shape, left, right, sites = draw.resistor_slot(device, geometry, kit)
-        slot = draw.Slot("rppd", device, 0, sites, start, (shape, left, right))
-        tracks = {nets[0]: start + left, nets[1]: start + right}
-        loads.append(Load(slot, output, tracks[output], tracks["VDD"]))
-        start += sites
-    return loads, start
+        sides[side] = (resistor, output)
+    if len(sides) == 1:
+        raise FinishError(f"{cell}: a buffer's loads come in pairs, one on each output")
+    return sides
 
+
+def load_slot(resistor, output, side, start, geometry, kit):
+    """The slot of one load resistor from site start on, its output end towards the slices
+    (on the right for side "left", else on the left)."""
+    w, l = nm(resistor.w_um), nm(resistor.l_um)
+    nets = ("VDD", output) if side == "left" else (output, "VDD")
+    device = draw.Device(resistor.name, resistor.model, "rppd", nets + (resistor.bulk,), w, l, 1, resistor.bends)
+    shape, left, right, sites = draw.resistor_slot(device, geometry, kit)
+    slot = draw.Slot("rppd", device, 0, sites, start, (shape, left, right))
+    tracks = {nets[0]: start + left, nets[1]: start + right}
+    return Load(slot, output, tracks[output], tracks["VDD"])
+
+
+def slot_end(slot, geometry):
+    """Right side of a resistor slot: its sites count from half a site left of its first track."""
+    return geometry.track_x(slot.start) - geometry.site // 2 + slot.sites * geometry.site
+
+
+def lane_y(geometry, shape, table):
+    """Centres of the two load lanes: the resistor band, and above it at the pSD and
+    EXTBlock spacing, where the finishing step clears the pMOS half's pSD and NWell."""
+    lower = sum(geometry.resistor_band) // 2
+    gap = max(table.nm(rule) for rule in ("pSD.b", "EXTB.b", "EXTB.c", "Sal.b"))
+    return {"lower": lower, "upper": lower + shape.extent.height() + gap}
+
+
+def nwell_floor(table):
+    """Lowest NWell over the load lanes: the NWell tie under VDD enclosed by NW.e."""
+    return nm(template._TAPS["VDD"][0]) - table.nm("NW.e")
+
+
+def output_run(load, row, geometry, table, y=None):
+    """Metal2 from a load's output head up or down to the strap row of its output."""
+    x = geometry.track_x(load.output_track)
+    y = sum(geometry.resistor_band) // 2 if y is None else y
+    reach = table.nm("V1.a") // 2 + table.nm("M2.c1")
+    half = table.nm("M2.a") // 2
+    head = db.Polygon(db.Box(x - half, y - reach, x + half, y + reach))
+    return x, run_region(x, head, row, table)
 
 def pin_order(ports):
     """Signal ports in pin order, each X directly left of its X_N."""
@@ -180,16 +215,22 @@ def pin_order(ports):
 
 
 def strap_rows(table):
-    """Metal3 rows on the 0.42 um tracks where a Via2 fits inside the row edges."""
+    """Metal3 rows on the tech LEF's 0.42 um grid where a Via2 landing fits inside the row edges."""
     height = nm(template.HEIGHT_UM)
-    least = table.nm("V2.a") // 2 + table.nm("V2.c")
-    rows = []
-    y = STRAP_PITCH // 2
-    while y < height:
-        if y - least >= EDGE_KEEP and y + least <= height - EDGE_KEEP:
-            rows.append(y)
-        y += STRAP_PITCH
-    return rows
+    reach = table.nm("V2.a") // 2 + table.nm("V2.c1")
+    return [y for y in range(STRAP_PITCH, height, STRAP_PITCH)
+            if y - reach >= EDGE_KEEP and y + reach <= height - EDGE_KEEP]
+
+
+def pin_rows(table):
+    """Strap rows whose Via2 landing stays inside the pin band, for the nets that have a pin."""
+    reach = table.nm("V2.a") // 2 + table.nm("V2.c1")
+    return [y for y in strap_rows(table) if y - reach >= PIN_BAND[0] and y + reach <= PIN_BAND[1]]
+
+
+def partner(net):
+    """The other member of a true and complement pair."""
+    return net[:-2] if net.upper().endswith("_N") else net + "_N"
 
 
 def landing(x, row, table):
@@ -289,6 +330,11 @@ def row_assignments(piece, nets, rows, table, excluded=None, limit=ASSIGNMENT_LI
         grown = run.sized(space - 1)
         return all((grown & other).is_empty() for _, other in chosen.values())
 
+    # Keep a true and a complement strap off adjacent rows
+    def apart(net, row, chosen):
+        other = chosen.get(partner(net))
+        return other is None or abs(other[0] - row) > STRAP_PITCH
+
     def search(index, used, chosen, length):
         if len(found) >= limit:
             return
@@ -298,7 +344,7 @@ def row_assignments(piece, nets, rows, table, excluded=None, limit=ASSIGNMENT_LI
             return
         net = order[index]
         for height, row, run in options[net]:
-            if row not in used and clear(run, chosen):
+            if row not in used and apart(net, row, chosen) and clear(run, chosen):
                 chosen[net] = (row, run)
                 search(index + 1, used | {row}, chosen, length + height)
                 del chosen[net]
@@ -316,13 +362,13 @@ def assign_rows(piece, nets, rows, table):
     return row_assignments(piece, nets, rows, table)[0]
 
 
-def free_span(x, obstacles, need, table):
+def free_span(x, obstacles, need, table, bounds=None):
     """Longest Metal2 strip on the track at x that holds the y range need and
-    clears every obstacle by M2.b, or None."""
+    clears every obstacle by M2.b, within bounds (default the edge keep), or None."""
     half = table.nm("M2.a") // 2
     space = table.nm("M2.b")
     height = nm(template.HEIGHT_UM)
-    low, high = EDGE_KEEP, height - EDGE_KEEP
+    low, high = bounds or (EDGE_KEEP, height - EDGE_KEEP)
     band = db.Region(db.Box(x - half - space + 1, -space, x + half + space - 1, height + space))
     for polygon in (obstacles & band).each():
         box = polygon.bbox()
@@ -336,15 +382,36 @@ def free_span(x, obstacles, need, table):
     return (low, high) if low <= need[0] and high >= need[1] else None
 
 
-def place_pins(signals, rows, obstacles, tracks, table, side_tracks=()):
-    """Tracks and spans of the signal pins, each X directly left of X_N, on
-    free tracks among the slices; None if some pin finds no room. A track in
-    side_tracks takes no pin whose strap row is next to the top or bottom
-    edge, because its Via2 would have no room for an end cap."""
-    site = nm(template.SITE_UM)
-    track0 = nm(template.TRACK_OFFSET_UM)
-    space = table.nm("M2.b")
-    least = round(table.um("M2.d") * 1e6 / table.nm("M2.a"))
+def pin_span(x, row, obstacles, table):
+    """The y range of a signal pin at x with its Via2 on row: the Via2 landing,
+    grown to the Metal2 area rule, inside the pin band and clear of other Metal2;
+    None if there is no room. The strap, which the LEF gives as part of the pin,
+    and the rows beside it are taken, so a longer pin would add no access."""
+    reach = table.nm("V2.a") // 2 + table.nm("V2.c1")
+    least = -(-table.nm("M2.d") * 1000 // table.nm("M2.a"))
+    least += -least % 10
+    room = free_span(x, obstacles, (row - reach, row + reach), table, PIN_BAND)
+    if room is None:
+        return None
+    low, high = row - reach, row + reach
+
+    # Grow evenly to the area rule, then on whichever side has room
+    while high - low < least:
+        if high + 5 <= room[1] and (high - row <= row - low or low - 5 < room[0]):
+            high += 5
+        elif low - 5 >= room[0]:
+            low -= 5
+        else:
+            return None
+    return (low, high)
+
+
+def place_pins(signals, rows, obstacles, tracks, spans, table):
+    """Track and y range of each signal pin, X directly left of X_N, on free
+    0.48 um tracks; None if some pin finds no room. A pair takes the tracks that
+    lengthen its straps least beyond spans (net: (left, right) of its Via2),
+    then the leftmost."""
+    half = table.nm("M2.a") // 2
     groups = []
     for port in signals:
         if port.endswith("_N") and groups and groups[-1][0] == port[:-2]:
@@ -357,32 +424,30 @@ def place_pins(signals, rows, obstacles, tracks, table, side_tracks=()):
     for group in groups:
         best = None
         for first in tracks:
-            spans = []
+            found = []
             for offset, port in enumerate(group):
-                x = track0 + site * (first + offset)
-                land = landing(x, rows[port], table)
-                if first + offset not in tracks or not (db.Region(land).sized(space - 1) & taken).is_empty():
+                track = first + offset
+                if track not in tracks:
                     break
-                if first + offset in side_tracks and edge_row(rows[port], table):
+                span = pin_span(PIN_PITCH * track, rows[port], taken, table)
+                if span is None:
                     break
-                span = free_span(x, taken, (land.bottom, land.top), table)
-                if span is None or span[1] - span[0] < least:
-                    break
-                spans.append((first + offset, span, land))
-            if len(spans) == len(group):
-                length = min(span[1] - span[0] for _, span, _ in spans)
-                if best is None or length > best[0]:
-                    best = (length, spans)
+                found.append((track, span))
+            if len(found) != len(group):
+                continue
+            cost = 0
+            for port, (track, _) in zip(group, found):
+                left, right = spans.get(port, (PIN_PITCH * track,) * 2)
+                cost += max(0, left - PIN_PITCH * track) + max(0, PIN_PITCH * track - right)
+            if best is None or cost < best[0]:
+                best = (cost, found)
         if best is None:
             return None
-        half = table.nm("M2.a") // 2
-        for port, (track, span, land) in zip(group, best[1]):
-            x = track0 + site * track
+        for port, (track, span) in zip(group, best[1]):
+            x = PIN_PITCH * track
             placed[port] = (track, span)
             taken.insert(db.Box(x - half, span[0], x + half, span[1]))
-            taken.insert(land)
     return placed
-
 
 def keep(table, layer):
     """Distance a layer keeps from a cell side: half its spacing, on the 5 nm grid."""
@@ -456,30 +521,32 @@ def transform(x, mirrored, width):
     return db.Trans(db.Trans.M90, db.Vector(x + width, 0)) if mirrored else db.Trans(db.Vector(x, 0))
 
 
-def first_offset(unit, bias_metal2, table, limit=4000):
+def first_offset(unit, blocked_metal2, table, origin=0, limit=4000):
     """Least left edge of the first slice, on the 5 nm grid, where every layer keeps
-    its distance from the cell side and the Metal2 clears the bias tracks by M2.b."""
-    grown = bias_metal2.sized(table.nm("M2.b") - 1)
+    its distance from origin and the Metal2 clears blocked_metal2 by M2.b."""
+    grown = blocked_metal2.sized(table.nm("M2.b") - 1)
     lowest = max(keep(table, name) - region.bbox().left for name, region in unit.items() if not region.is_empty())
-    lowest = max(lowest, 0)
-    for x in range(-(-lowest // 5) * 5, limit, 5):
+    lowest = origin + max(lowest, 0)
+    for x in range(-(-lowest // 5) * 5, origin + limit, 5):
         if (unit["Metal2"].transformed(db.Trans(db.Vector(x, 0))) & grown).is_empty():
             return x
-    raise FinishError(f"no slice position within {limit} nm clears the bias tracks")
+    raise FinishError(f"no slice position within {limit} nm of {origin} nm clears the Metal2 on its left")
 
 
-def arrange(piece, unit, nf, first_mirrored, pitch, rows, signals, table):
-    """Slice placement, pin tracks and cell width for one orientation of the first slice."""
+def arrange(piece, unit, nf, first_mirrored, pitch, rows, signals, table, sides=None, geometry=None, kit=None):
+    """Slice placement, loads, pin tracks and cell width for one orientation of the first slice.
+    The slices sit next to VBN and VBP at the left edge, and the two loads right of them in
+    two lanes, one above the other, each with its output end towards the slices."""
     site = nm(template.SITE_UM)
-    track0 = nm(template.TRACK_OFFSET_UM)
-    height = nm(template.HEIGHT_UM)
     half2 = table.nm("M2.a") // 2
+    space2 = table.nm("M2.b")
+    sides = sides or {}
 
-    # Draw the bias tracks, each with a landing for the Via2 of its strap
+    # Draw the bias pins, each with a landing for the Via2 of its strap
     bias = db.Region()
     for port, track in BIAS_TRACKS.items():
-        x = track0 + site * track
-        bias.insert(db.Box(x - half2, EDGE_KEEP, x + half2, height - EDGE_KEEP))
+        x = PIN_PITCH * track
+        bias.insert(db.Box(x - half2, PIN_BAND[0], x + half2, PIN_BAND[1]))
         bias.insert(landing(x, rows[port], table))
 
     # Put the first slice as far left as its Metal2 allows, then the rest
@@ -495,28 +562,88 @@ def arrange(piece, unit, nf, first_mirrored, pitch, rows, signals, table):
             if not region.is_empty():
                 right = max(right, region.transformed(moved).bbox().right + keep(table, name))
 
-    # Put the signal pins on free tracks among the slices, adding tracks on the right only when needed
-    sites = -(-right // site)
-    bound = site * sites
+    # Span of each net's Via2 in the slices, which its pin should not lengthen
+    names = {net.upper(): net for net in signals}
+    spans = {}
+    for net, (x_pad, _, _) in piece.pads.items():
+        xs = [transform(x, mirrored, piece.width).trans(db.Point(x_pad, 0)).x for x, mirrored in placed]
+        spans[names.get(net, net)] = (min(xs), max(xs))
+
+    # Put the loads right of the slices and the signal pins on free tracks among
+    # them, moving the loads a site at a time only when the pins need the room
+    base = -(-right // site)
+    first = max(BIAS_TRACKS.values()) + 1
+    slice_spans = spans
     for added in range(len(signals) + 1):
-        tracks = range(len(BIAS_TRACKS), sites + added)
-        pins = place_pins(signals, rows, metal2, tracks, table, side_tracks={sites - 1})
+        sites = base + added
+        spans = dict(slice_spans)
+        loads, runs, lanes = {}, {}, {}
+        if sides:
+            for lane, (resistor, output) in sides.items():
+                loads[lane] = load_slot(resistor, output, "right", sites, geometry, kit)
+            lanes = lane_y(geometry, loads["lower"].slot.shape[0], table)
+            for lane, load in loads.items():
+                x, run = output_run(load, rows[load.output], geometry, table, lanes[lane])
+                runs[load.output.upper()] = (x, run)
+            lower, upper = (runs[loads[lane].output.upper()][1] for lane in ("lower", "upper"))
+            if not (lower.sized(space2 - 1) & upper).is_empty():
+                return None
+            for load in loads.values():
+                x = runs[load.output.upper()][0]
+                low, high = spans.get(load.output, (x, x))
+                spans[load.output] = (min(low, x), max(high, x))
+        blocked = metal2.dup()
+        for _, run in runs.values():
+            blocked += run
+        pins = place_pins(signals, rows, blocked, range(first, sites), spans, table)
         if pins is not None:
             break
     else:
         return None
 
-    # Widen the cell by a site where a pin on the last track has its strap on an edge row
-    sites = max([sites] + [track + 1 for track, _ in pins.values()])
-    if any(track == sites - 1 and edge_row(rows[port], table) for port, (track, _) in pins.items()):
-        sites += 1
-    width = site * sites
-    return {"placed": placed, "ends": ends, "pins": pins, "width": width, "metal2": metal2, "bound": bound}
+    # End the cell where the upper lane's EXTBlock clears a neighbour's pSD at the side
+    used = max([sites] + [track + 1 for track, _ in pins.values()])
+    if loads:
+        shape, left, _ = loads["lower"].slot.shape
+        extb = geometry.track_x(sites + left) + shape.extent.right + table.nm("EXTB.c")
+        used = -(-max(slot_end(loads["lower"].slot, geometry), extb) // site)
+    width = site * used
+
+    # Weigh the strap lengths and the runs of straps side by side on adjacent rows,
+    # which couple about twice as much per um as a strap has to the substrate. A
+    # signal strap beside another net counts double, because the wiring budget of
+    # each pin holds it; two quiet nets side by side (bias, inner) only add to the
+    # cell's total.
+    extents = {}
+    for net, (low, high) in spans.items():
+        xs = [low, high]
+        if net in pins:
+            xs.append(PIN_PITCH * pins[net][0])
+        if net in BIAS_TRACKS:
+            xs.append(PIN_PITCH * BIAS_TRACKS[net])
+        extents[net] = (rows[net], min(xs), max(xs))
+    length = sum(high - low for _, low, high in extents.values())
+    for net, (_, low, high) in extents.items():
+        other = extents.get(partner(net))
+        if other and not net.upper().endswith("_N") and net not in BIAS_TRACKS:
+            length += 2 * abs((high - low) - (other[2] - other[1]))
+    for one, (row, low, high) in extents.items():
+        for other, (row2, low2, high2) in extents.items():
+            if one < other and abs(row - row2) == STRAP_PITCH:
+                length += coupling_weight(one, other, signals) * max(0, min(high, high2) - max(low, low2))
+    return {"placed": placed, "ends": ends, "pins": pins, "width": width, "metal2": metal2, "loads": loads,
+            "runs": runs, "strap_length": length, "extents": extents, "lanes": lanes,
+            "load_left": geometry.track_x(sites) - site // 2 if loads else None}
 
 
-def narrowest(plans):
-    """The plan of the least cell width, the first of equal ones."""
-    return min(plans, key=lambda plan: plan["width"])
+def coupling_weight(one, other, signals):
+    """Cost per nm of two straps side by side, in nm of lone strap."""
+    return 4 if one in signals or other in signals else 1
+
+
+def best_plan(plans):
+    """The plan of the least cell width, then the shortest straps, the first of equal ones."""
+    return min(plans, key=lambda plan: (plan["width"], plan["strap_length"]))
 
 
 def build(cell, nf, slice_gds, ports, table, pitch, resistors=(), kit=None):
@@ -525,7 +652,6 @@ def build(cell, nf, slice_gds, ports, table, pitch, resistors=(), kit=None):
         raise FinishError(f"{slice_gds}: slice width {piece.width} nm is not a whole number of "
                           f"{pitch} nm gate pitches; lay the slice out again with the current technology file")
     site = nm(template.SITE_UM)
-    track0 = nm(template.TRACK_OFFSET_UM)
     height = nm(template.HEIGHT_UM)
     half2 = table.nm("M2.a") // 2
     cut = table.nm("V2.a") // 2
@@ -541,40 +667,47 @@ def build(cell, nf, slice_gds, ports, table, pitch, resistors=(), kit=None):
         if port.upper() not in piece.pads:
             raise FinishError(f"{cell}: port {port} has no pin in the slice")
 
-    # Keep a bias strap off the edge rows where its Via2 next to the side has no room for end caps
-    corners = {port.upper(): {row for row in strap_rows(table) if edge_row(row, table)}
-               for port, track in BIAS_TRACKS.items() if side_column(track0 + site * track, None, table)}
+    # Keep the straps of nets with a pin on rows whose landings stay in the pin band
+    inner_only = sorted(set(strap_rows(table)) - set(pin_rows(table)))
+    excluded = {net: inner_only for net in nets if net in names}
 
-    # Take the shortest runs that leave the signal pins room among the slices,
-    # trying the first slice both ways round
-    best = None
-    choices = row_assignments(piece, nets, strap_rows(table), table, excluded=corners)
-    for count, assignment in enumerate(choices):
-        if count == PLAN_LIMIT:
-            break
-        rows = {names.get(net, net): row for net, (row, _) in assignment.items()}
-        unit = unit_shapes(piece, assignment, table)
-        plans = [arrange(piece, unit, nf, mirrored, pitch, rows, signals, table) for mirrored in (False, True)]
-        plans = [option for option in plans if option is not None]
-        if not plans:
-            continue
-        plan = narrowest(plans)
-        if best is None or plan["width"] < best[0]["width"]:
-            best = (plan, assignment, rows, unit)
-        if best[0]["width"] <= min(option["bound"] for option in plans):
-            break
-    if best is None:
-        raise FinishError(f"{cell}: no room for the signal pins")
-    plan, assignment, rows, unit = best
-    pins = plan["pins"]
-
-    # Put the load resistors right of the slices and their pins
     geometry = draw.Geometry(table)
     if resistors and kit is None:
         raise FinishError(f"{cell} holds load resistors; give a resistor source such as draw.KitResistors")
-    loads, sites = load_slots(cell, resistors, plan["width"] // site, geometry, kit, set(assignment))
-    width = site * sites
-    outputs = {load.output.upper(): load for load in loads}
+    sides = load_sides(cell, resistors, set(nets)) if resistors else {}
+    layouts = [sides, {"lower": sides["upper"], "upper": sides["lower"]}] if sides else [sides]
+
+    # Take the narrowest cell with the shortest straps, trying the first slice both ways round
+    # and each output in each lane. An output's strap row keeps its load run, which shares
+    # one Metal2 track with the other lane's, on its own side of the row's middle.
+    best = None
+    for order in layouts:
+        lanes = dict(excluded)
+        for lane, (_, output) in order.items():
+            far = [row for row in strap_rows(table) if (row > height // 2 if lane == "lower" else row < height // 2)]
+            lanes[output.upper()] = sorted(set(lanes.get(output.upper(), [])) | set(far))
+        try:
+            choices = row_assignments(piece, nets, strap_rows(table), table, excluded=lanes)
+        except FinishError:
+            continue
+        for count, assignment in enumerate(choices):
+            if count == PLAN_LIMIT:
+                break
+            rows = {names.get(net, net): row for net, (row, _) in assignment.items()}
+            unit = unit_shapes(piece, assignment, table)
+            plans = [arrange(piece, unit, nf, mirrored, pitch, rows, signals, table, order, geometry, kit)
+                     for mirrored in (False, True)]
+            plans = [option for option in plans if option is not None]
+            if not plans:
+                continue
+            plan = best_plan(plans)
+            if best is None or (plan["width"], plan["strap_length"]) < (best[0]["width"], best[0]["strap_length"]):
+                best = (plan, assignment, rows, unit)
+    if best is None:
+        raise FinishError(f"{cell}: no room for the signal pins")
+    plan, assignment, rows, unit = best
+    pins, loads, runs = plan["pins"], plan["loads"], plan["runs"]
+    width = plan["width"]
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -585,11 +718,23 @@ def build(cell, nf, slice_gds, ports, table, pitch, resistors=(), kit=None):
     for x, mirrored in plan["placed"]:
         top.insert(db.CellInstArray(slice_cell.cell_index(), transform(x, mirrored, piece.width)))
 
+    # Draw the row template, then clear the pMOS half's pSD and NWell over the loads,
+    # keeping the NWell that holds the VDD tie
+    template.draw(layout, top, width / 1000)
+    if loads:
+        left = plan["load_left"]
+        for name, (low, high) in (("pSD", (nm(template._PSD_PMOS[1]), nm(template._PSD_PMOS[3]))),
+                                  ("NWell", (nm(template._NWELL[1]), nwell_floor(table)))):
+            shapes = top.shapes(template.layer(layout, name))
+            region = db.Region(shapes) - db.Region(db.Box(left, low, width + 1000, high))
+            shapes.clear()
+            shapes.insert(region.merged())
+
     # Draw the load resistors, each tied to the VDD rail in Metal1 and with a Via1 on its output end
-    resistor_y = sum(geometry.resistor_band) // 2
     metal1_top = top.shapes(template.layer(layout, "Metal1"))
-    for load in loads:
-        draw.draw_resistor(top, layout, geometry, load.slot, {(load.output_track, resistor_y)})
+    for lane, load in loads.items():
+        resistor_y = plan["lanes"][lane]
+        draw.draw_resistor(top, layout, geometry, load.slot, {(load.output_track, resistor_y)}, resistor_y)
         x = geometry.track_x(load.supply_track)
         metal1_top.insert(db.Box(x - geometry.m1_pad_half, resistor_y, x + geometry.m1_pad_half,
                                  height + geometry.rail))
@@ -612,39 +757,38 @@ def build(cell, nf, slice_gds, ports, table, pitch, resistors=(), kit=None):
         port = names.get(net)
         extra = []
         if port in BIAS_TRACKS:
-            extra.append(track0 + site * BIAS_TRACKS[port])
+            extra.append(PIN_PITCH * BIAS_TRACKS[port])
         elif port in pins:
-            extra.append(track0 + site * pins[port][0])
+            extra.append(PIN_PITCH * pins[port][0])
         for x in extra:
             via2.insert(db.Box(x - cut, row - cut, x + cut, row + cut))
             metal2_top.insert(landing(x, row, table))
-        if net in outputs:
-            x = geometry.track_x(outputs[net].output_track)
-            reach = table.nm("V1.a") // 2 + table.nm("M2.c1")
-            head = db.Polygon(db.Box(x - half2, resistor_y - reach, x + half2, resistor_y + reach))
+        if net in runs:
+            x, run = runs[net]
             via2.insert(db.Box(x - cut, row - cut, x + cut, row + cut))
-            metal2_top.insert(run_region(x, head, row, table))
+            metal2_top.insert(run)
             extra.append(x)
         metal3.insert(strap(xs + extra, row, width, table))
 
     # Draw the bias and signal pins on their tracks
     for port, track in BIAS_TRACKS.items():
-        x = track0 + site * track
+        x = PIN_PITCH * track
         template.pin(layout, top, "Metal2",
-                     ((x - half2) / 1000, EDGE_KEEP / 1000, (x + half2) / 1000, (height - EDGE_KEEP) / 1000), port)
+                     ((x - half2) / 1000, PIN_BAND[0] / 1000, (x + half2) / 1000, PIN_BAND[1] / 1000), port)
     for port, (track, (low, high)) in pins.items():
-        x = track0 + site * track
+        x = PIN_PITCH * track
         template.pin(layout, top, "Metal2", ((x - half2) / 1000, low / 1000, (x + half2) / 1000, high / 1000), port)
 
-    template.draw(layout, top, width / 1000)
     return layout, {"width_um": width / 1000, "rows": rows, "pin_tracks": {p: t for p, (t, _) in pins.items()},
+                    "pin_spans_um": {p: (low / 1000, high / 1000) for p, (_, (low, high)) in pins.items()},
                     "slices": [(x / 1000, mirrored) for x, mirrored in plan["placed"]],
-                    "shared_ends": plan["ends"],
+                    "shared_ends": plan["ends"], "strap_cost_um": plan["strap_length"] / 1000,
+                    "straps_um": {net: (row / 1000, low / 1000, high / 1000)
+                                  for net, (row, low, high) in plan["extents"].items()},
                     "loads": {load.slot.device.name: {"output": load.output, "l_um": load.slot.device.l / 1000,
                                                       "x_um": load.slot.start * site / 1000,
                                                       "output_x_um": geometry.track_x(load.output_track) / 1000}
-                              for load in loads}}
-
+                              for load in loads.values()}}
 
 def finish(cell, slice_dir=SLICE_DIR, gds_dir=GDS_DIR, cells_dir=CELLS, sizing=slicenet.SIZING, table=None,
            kit=None, pcell_dir=PCELL_DIR):
@@ -702,6 +846,8 @@ def main(argv=None):
         print(f"finish: {cell}: {info['width_um']:.2f} um wide -> {output}")
         for name, load in info["loads"].items():
             print(f"  {name}: rppd l={load['l_um']:g} um to {load['output']}, slot at x {load['x_um']:.2f} um")
+        for net, (row, low, high) in sorted(info["straps_um"].items(), key=lambda item: item[1]):
+            print(f"  strap {net}: row y {row:.2f} um, x {low:.2f} to {high:.2f} um")
         print("  klayout.db draws: " + "; ".join(DRAWN_BY_KLAYOUT))
     return 0
 

@@ -8,13 +8,9 @@ import klayout.db as db
 
 from swingport import template
 
-HEIGHT_UM = 3.78
-SITE_UM = 0.48
-TRACK_OFFSET_UM = 0.24
-BIAS_TRACKS = {"VBN": 0, "VBP": 1}
-BIAS_END_MARGIN_UM = 0.105
 PAIR_SUFFIX = "_N"
 TOLERANCE_UM = 0.0005
+SUPPLIES = tuple(template._RAILS)
 
 
 class ScanError(Exception):
@@ -92,9 +88,9 @@ def _number(text, where):
 
 
 def _track(x):
-    index = (x - TRACK_OFFSET_UM) / SITE_UM
+    index = x / template.METAL2_PITCH_UM
     nearest = round(index)
-    return nearest if abs(index - nearest) * SITE_UM <= TOLERANCE_UM else None
+    return nearest if abs(index - nearest) * template.METAL2_PITCH_UM <= TOLERANCE_UM else None
 
 
 def _pin_tracks(pin):
@@ -105,62 +101,106 @@ def _pin_tracks(pin):
     return tracks
 
 
+def _signal(pin):
+    return pin["name"] not in SUPPLIES and pin["use"] not in ("POWER", "GROUND")
+
+
+def _touch(one, other):
+    """Whether two (layer, left, bottom, right, top) rects on one layer overlap or share an edge or corner."""
+    if one[0] != other[0]:
+        return False
+    gap_x = max(one[1] - other[3], other[1] - one[3])
+    gap_y = max(one[2] - other[4], other[2] - one[4])
+    return gap_x <= TOLERANCE_UM and gap_y <= TOLERANCE_UM
+
+
+def _um(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
 def scan_macro(macro):
     faults = []
     name = macro["name"]
     width, height = macro["size"]
+    pitch, site = template.METAL2_PITCH_UM, template.SITE_UM
+    low, high = template.PIN_BAND_UM
 
     # Check height, site and width
-    if abs(height - HEIGHT_UM) > TOLERANCE_UM:
-        faults.append(f"{name}: height {height} um, not {HEIGHT_UM} um")
+    if abs(height - template.HEIGHT_UM) > TOLERANCE_UM:
+        faults.append(f"{name}: height {height} um, not {template.HEIGHT_UM} um")
     if macro["site"] != "CoreSite":
         faults.append(f"{name}: site {macro['site']}, not CoreSite")
-    sites = width / SITE_UM
-    if abs(sites - round(sites)) * SITE_UM > TOLERANCE_UM:
-        faults.append(f"{name}: width {width} um is not a whole number of {SITE_UM} um sites")
+    sites = width / site
+    if abs(sites - round(sites)) * site > TOLERANCE_UM:
+        faults.append(f"{name}: width {width} um is not a whole number of {site} um sites")
+    edge_track = round(width / pitch)
 
-    # Check bias pins on their own tracks, inside the cell's top and bottom
-    for bias, track in BIAS_TRACKS.items():
-        pin = macro["pins"].get(bias)
+    # Check every signal pin's Metal2 on an inner track and every pin shape inside the pin band
+    signals = {pin_name: pin for pin_name, pin in macro["pins"].items() if _signal(pin)}
+    for pin_name, pin in signals.items():
+        metal2 = [rect for rect in pin["rects"] if rect[0] == "Metal2"]
+        if not metal2:
+            faults.append(f"{name}: {pin_name} has no Metal2 pin")
+        for layer, left, bottom, right, top in metal2:
+            centre = (left + right) / 2
+            track = _track(centre)
+            if track is None:
+                faults.append(f"{name}: {pin_name} has Metal2 at x {_um(centre)} um, off the {pitch} um tracks")
+            elif track < 1:
+                faults.append(f"{name}: {pin_name} has Metal2 on track {track}, at or past the cell's left edge")
+            elif track >= edge_track:
+                faults.append(f"{name}: {pin_name} has Metal2 on track {track}, at or past the cell's right edge")
+        for layer, left, bottom, right, top in pin["rects"]:
+            if bottom < low - TOLERANCE_UM or top > high + TOLERANCE_UM:
+                faults.append(f"{name}: {pin_name} pin reaches outside the pin band {low} to {high} um "
+                              f"({layer} from y {_um(bottom)} to {_um(top)} um)")
+
+    # Check the bias pins on their own tracks, each running the whole band
+    for bias, track in template.BIAS_PIN_TRACKS.items():
+        pin = signals.get(bias)
         if pin is None:
             continue
-        metal2 = [r for r in pin["rects"] if r[0] == "Metal2"]
-        if not metal2 or _pin_tracks(pin) != {track}:
-            faults.append(f"{name}: {bias} is not a Metal2 pin on track {track} (x {TRACK_OFFSET_UM + SITE_UM * track} um)")
-        for layer, left, bottom, right, top in pin["rects"]:
-            if layer != "Metal2":
-                faults.append(f"{name}: {bias} has a pin shape on {layer}")
-            if bottom < BIAS_END_MARGIN_UM - TOLERANCE_UM or top > HEIGHT_UM - BIAS_END_MARGIN_UM + TOLERANCE_UM:
-                faults.append(f"{name}: {bias} pin reaches within {BIAS_END_MARGIN_UM} um of the cell's top or bottom edge")
+        if _pin_tracks(pin) != {track}:
+            faults.append(f"{name}: {bias} is not a Metal2 pin on track {track} (x {_um(template.pin_x(track))} um)")
+        elif not any(rect[0] == "Metal2" and rect[2] <= low + TOLERANCE_UM and rect[4] >= high - TOLERANCE_UM
+                     for rect in pin["rects"]):
+            faults.append(f"{name}: {bias} does not run the pin band {low} to {high} um")
 
     # Check true and complement pins on adjacent tracks
-    for pin_name, pin in macro["pins"].items():
-        complement = macro["pins"].get(pin_name + PAIR_SUFFIX)
+    for pin_name, pin in signals.items():
+        complement = signals.get(pin_name + PAIR_SUFFIX)
         if complement is None:
             continue
         true_tracks, complement_tracks = _pin_tracks(pin), _pin_tracks(complement)
         if None in true_tracks or None in complement_tracks or not true_tracks or not complement_tracks:
-            faults.append(f"{name}: {pin_name} and {pin_name}{PAIR_SUFFIX} need Metal2 pins on the 0.48 um tracks")
+            faults.append(f"{name}: {pin_name} and {pin_name}{PAIR_SUFFIX} need Metal2 pins on the {pitch} um tracks")
         elif not any(t + 1 in complement_tracks for t in true_tracks):
             faults.append(f"{name}: {pin_name}{PAIR_SUFFIX} is not on the track right of {pin_name}")
+
+    # Check that no obstruction touches a signal pin on its layer, which the router takes for foreign metal
+    for obstruction in macro["obs"]:
+        for pin_name, pin in signals.items():
+            if any(_touch(obstruction, rect) for rect in pin["rects"]):
+                layer, *corners = obstruction
+                faults.append(f"{name}: OBS on {layer} at {' '.join(_um(v) for v in corners)} touches pin {pin_name}")
     return faults
 
 
 def read_gds(path, cell_name):
-    """The macro form of a finished layout, with the whole Metal2 piece of each bias pin."""
+    """The macro form of a finished layout, with the whole Metal2 piece of each signal pin."""
     try:
         layout, cell, box = template.read_cell(path, cell_name)
     except template.CellError as error:
         raise ScanError(str(error)) from None
     um = layout.dbu
     macro = {"name": cell_name, "size": (box.width() * um, box.height() * um), "site": "CoreSite",
-             "pins": {}, "obs": [], "bias_pieces": {}, "rail_vias": {}}
+             "pins": {}, "obs": [], "pieces": {}, "rail_vias": {}}
 
-    # Collect each labelled pin shape, and the Metal2 piece under each bias label
+    # Collect each labelled pin shape, and the Metal2 piece under each signal pin's label
     metal2 = db.Region(cell.begin_shapes_rec(template.layer(layout, "Metal2"))).merged()
     via1 = db.Region(cell.begin_shapes_rec(template.layer(layout, "Via1")))
     rails = db.Region()
-    for bottom, top in ((-0.22, 0.22), (3.56, 4.00)):
+    for bottom, top in template._RAILS.values():
         rails.insert(db.Box(box.left, round(bottom / um), box.right, round(top / um)))
     for layer_name in ("Metal1", "Metal2", "Metal3"):
         shapes = db.Region(cell.begin_shapes_rec(template.layer(layout, layer_name + ".pin"))).merged()
@@ -170,9 +210,9 @@ def read_gds(path, cell_name):
             for piece in shapes.interacting(probe).each():
                 b = piece.bbox()
                 pin["rects"].append((layer_name, b.left * um, b.bottom * um, b.right * um, b.top * um))
-            if layer_name == "Metal2" and net in BIAS_TRACKS:
+            if layer_name == "Metal2" and net not in SUPPLIES:
                 piece = metal2.interacting(probe)
-                macro["bias_pieces"][net] = piece.bbox()
+                macro["pieces"][net] = piece.bbox()
                 macro["rail_vias"][net] = (via1 & piece & rails).count()
     for name, pin in macro["pins"].items():
         if not pin["rects"]:
@@ -184,14 +224,13 @@ def scan_gds(path, cell_name):
     macro, um = read_gds(path, cell_name)
     faults = scan_macro(macro)
 
-    # Keep the whole bias track inside the edges and off the rails
-    height = macro["size"][1]
-    for bias, piece in macro["bias_pieces"].items():
-        if piece.bottom * um < BIAS_END_MARGIN_UM - TOLERANCE_UM or piece.top * um > height - BIAS_END_MARGIN_UM + TOLERANCE_UM:
-            faults.append(f"{cell_name}: the {bias} track's Metal2 reaches within {BIAS_END_MARGIN_UM} um "
-                          f"of the cell's top or bottom edge")
-        if macro["rail_vias"][bias]:
-            faults.append(f"{cell_name}: the {bias} track's Metal2 has a Via1 on a rail")
+    # Keep the whole Metal2 piece of each signal pin inside the pin band and off the rails
+    low, high = template.PIN_BAND_UM
+    for net, piece in macro["pieces"].items():
+        if piece.bottom * um < low - TOLERANCE_UM or piece.top * um > high + TOLERANCE_UM:
+            faults.append(f"{cell_name}: the {net} track's Metal2 reaches outside the pin band {low} to {high} um")
+        if macro["rail_vias"][net]:
+            faults.append(f"{cell_name}: the {net} track's Metal2 has a Via1 on a rail")
     return faults
 
 

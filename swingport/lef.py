@@ -68,13 +68,17 @@ def abstract(gds_path, cell_name, ports, directions):
         raise LefError(str(error)) from None
     dbu = layout.dbu
 
-    # Collect pin shapes by the labels that sit on them
+    # Collect pin shapes by the labels that sit on them. A signal pin takes every
+    # shape of its net that touches it on its layer and the Metal3 joined to it by
+    # a Via2, because the router takes own-net metal left in OBS for a foreign one.
     pins = {port: {} for port in ports}
-    obstruction = {}
+    metals = {name: db.Region(cell.begin_shapes_rec(template.layer(layout, name))).merged()
+              for name in ROUTING_LAYERS}
+    via2 = db.Region(cell.begin_shapes_rec(template.layer(layout, "Via2"))).merged()
+    owner = {name: {} for name in ROUTING_LAYERS}
     for layer_name in ROUTING_LAYERS:
-        metal = db.Region(cell.begin_shapes_rec(template.layer(layout, layer_name))).merged()
+        metal = metals[layer_name]
         pin_region = db.Region(cell.begin_shapes_rec(template.layer(layout, layer_name + ".pin"))).merged()
-        taken = db.Region()
         for net, point in template.labels(layout, cell, layer_name):
             if net not in pins:
                 raise LefError(f"{gds_path}: label {net} on {layer_name} is not a port of {cell_name}")
@@ -84,10 +88,29 @@ def abstract(gds_path, cell_name, ports, directions):
                 raise LefError(f"{gds_path}: label {net} on {layer_name} sits on no pin shape")
             if not (shapes - metal).is_empty():
                 raise LefError(f"{gds_path}: pin {net} on {layer_name} is not all on drawn metal")
-            pins[net].setdefault(layer_name, db.Region())
-            pins[net][layer_name] += shapes
-            taken += shapes
-        rest = metal - taken
+            found = {layer_name: shapes}
+            if net not in SUPPLIES:
+                found[layer_name] = metal.interacting(shapes)
+                if layer_name == "Metal2":
+                    joined = metals["Metal3"].interacting(via2.interacting(found[layer_name]))
+                    if not joined.is_empty():
+                        found["Metal3"] = joined
+            for name, region in found.items():
+                for polygon in region.each():
+                    other = owner[name].get(str(polygon))
+                    if other not in (None, net):
+                        raise LefError(f"{gds_path}: {other} and {net} share the {name} shape at {polygon.bbox()}")
+                    owner[name][str(polygon)] = net
+                pins[net].setdefault(name, db.Region())
+                pins[net][name] += region
+
+    # Obstruct the metal that no pin takes
+    obstruction = {}
+    for layer_name in ROUTING_LAYERS:
+        taken = db.Region()
+        for found in pins.values():
+            taken += found.get(layer_name, db.Region())
+        rest = metals[layer_name] - taken
         if not rest.is_empty():
             obstruction[layer_name] = rest
 

@@ -8,6 +8,16 @@ SITE_UM = 0.48
 TRACK_OFFSET_UM = 0.24
 RAIL_HALF_UM = 0.22
 
+# Routing grids of the tech LEF: Metal2 tracks at whole sites from the cell's
+# left edge, Metal3 tracks at whole 0.42 um steps from the row edge
+METAL2_PITCH_UM = 0.48
+METAL3_PITCH_UM = 0.42
+BIAS_PIN_TRACKS = {"VBN": 1, "VBP": 2}
+
+# Every pin stays this far inside the row, clear of the rails' band by the
+# Metal2 space, so that a PDN via stack on a rail never meets it
+PIN_BAND_UM = (0.43, 3.35)
+
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
@@ -60,6 +70,15 @@ def sites(width_um):
 
 def track_x(index):
     return TRACK_OFFSET_UM + SITE_UM * index
+
+
+def pin_x(index):
+    """Centre of Metal2 pin track index, counted from the cell's left edge."""
+    return METAL2_PITCH_UM * index
+
+
+def metal3_y(index):
+    return METAL3_PITCH_UM * index
 
 
 def label(layout, cell, layer_name, x, y, net):

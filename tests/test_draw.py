@@ -20,6 +20,12 @@ def kit_resistors(tmp_path_factory):
     return draw.KitResistors(tmp_path_factory.mktemp("pcell"))
 
 
+@pytest.fixture(scope="module")
+def bias_cell(kit_resistors):
+    schematic = Path(__file__).parent.parent / "cells" / "CML_BIAS.spice"
+    return draw.draw(draw.read_netlist(schematic, "CML_BIAS"), resistors=kit_resistors)
+
+
 def fewer_tracks(count):
     trimmed = draw.Geometry(rules.load())
     trimmed.tracks = trimmed.tracks[:count]
@@ -108,14 +114,80 @@ def test_too_wide_finger_fails_clearly():
 
 
 # Pins
-def test_bias_pins_take_the_first_tracks():
+def test_bias_pins_take_the_first_tracks(geometry):
     netlist = draw.Netlist("CML_BIAS", ["IREF", "VBN", "VBP", "VDD", "VSS"], [])
-    assert draw.pin_tracks(netlist) == {"VBN": 0, "VBP": 1, "IREF": 2}
+    found = draw.pin_tracks(netlist)
+    xs = {net: geometry.track_x(k) for net, k in found.items()}
+    print(f"pin x: {xs}")
+    assert found == {"VBN": 0, "VBP": 1, "IREF": 2}
+    assert xs == {"VBN": 480, "VBP": 960, "IREF": 1440}
+    assert all(xs[net] == round(template.pin_x(k) * 1000) for net, k in template.BIAS_PIN_TRACKS.items())
+
+
+def test_drawer_grid_starts_one_track_in(geometry):
+    # Track 0 of the drawer is the template's track 1, a site clear of the left edge
+    assert geometry.track_x(0) == 480 and geometry.track_x(1) - geometry.track_x(0) == geometry.site == 480
 
 
 def test_other_pins_keep_port_order():
     netlist = draw.read_netlist(CASES / "amplifier.spice")
     assert draw.pin_tracks(netlist) == {"INP": 0, "INN": 1, "OUT": 2, "BIAS": 3}
+
+
+@pytest.mark.parametrize("ports, expected", [
+    (["A_N", "B", "A", "VBN"], {"VBN": 0, "B": 1, "A": 2, "A_N": 3}),
+    (["A", "VBP", "A_N"], {"VBP": 1, "A": 2, "A_N": 3}),
+    (["C", "VBP", "A", "A_N"], {"VBP": 1, "C": 0, "A": 2, "A_N": 3}),
+])
+def test_complement_pin_sits_right_of_its_true_pin(ports, expected):
+    netlist = draw.Netlist("PAIRS", ports + ["VDD", "VSS"], [])
+    assert draw.pin_tracks(netlist) == expected
+
+
+# Pin band and Metal3 rows
+def test_metal3_rows_lie_on_the_tech_grid(geometry):
+    print(f"Metal3 rows {geometry.rows} at {geometry.tracks} nm")
+    assert geometry.rows == list(range(1, 9))
+    assert geometry.tracks == [420 * j for j in range(1, 9)]
+    assert geometry.tracks == [round(template.metal3_y(j) * 1000) for j in geometry.rows]
+
+
+def test_pin_nets_keep_to_rows_two_to_seven(geometry):
+    pinned = [geometry.rows[index] for index in geometry.strap_tracks(True)]
+    inner = [geometry.rows[index] for index in geometry.strap_tracks(False)]
+    print(f"rows for pin nets {pinned}, for inner nets {inner}")
+    assert pinned == [2, 3, 4, 5, 6, 7] and inner == list(range(1, 9))
+
+
+def test_pin_band_comes_from_the_template(geometry):
+    assert geometry.pin_band == (430, 3350)
+    assert geometry.pin_band == tuple(round(y * 1000) for y in template.PIN_BAND_UM)
+
+
+@pytest.mark.parametrize("net, ys, expected", [
+    # A bias pin runs the whole band
+    ("VBN", [1680], (430, 3350)),
+    ("VBP", [], (430, 3350)),
+    # One row either side of the Via2 on row 4
+    ("IREF", [1680], (1260 - 145, 2100 + 145)),
+    # Row 1 lies outside the band, so the pin stops at its own landing and grows to the least Metal2 area
+    ("IREF", [840], (840 - 145, 1260 + 145 + 10)),
+    ("IREF", [2940], (2520 - 145, 2940 + 145 + 10)),
+    # Via1s on the pin track reach from the row below the lowest to the row above the highest
+    ("IREF", [1000, 1500], (840 - 145, 1680 + 145)),
+])
+def test_pin_span(geometry, net, ys, expected):
+    found = geometry.pin_span(net, ys)
+    print(f"{net} around {ys}: {found}")
+    assert found == expected
+    assert found[1] - found[0] >= geometry.m2_min_length
+
+
+@pytest.mark.parametrize("outside, inside", [(574, 575), (3206, 3205)])
+def test_pin_span_outside_the_band_fails(geometry, outside, inside):
+    print(f"a landing at {inside} nm gives {geometry.pin_span('IREF', [inside])}; one at {outside} nm must fail")
+    with pytest.raises(draw.RoutingError, match="does not fit the pin band"):
+        geometry.pin_span("IREF", [outside])
 
 
 # Track assignment
@@ -128,7 +200,33 @@ def test_net_with_one_terminal_gets_no_wire(geometry):
 def test_port_with_no_terminal_gets_its_pin_only(geometry):
     found = draw.route([], {"VBN": 0}, geometry, WIDTH)["VBN"]
     assert found.track is None and found.metal3 == []
-    assert found.risers == {0: (geometry.edge, geometry.height - geometry.edge)}
+    assert found.risers == {0: geometry.pin_band}
+
+
+@pytest.mark.parametrize("y", [250, 3530])
+def test_pin_net_takes_no_row_outside_the_band(geometry, y):
+    found = draw.route([terminal("IREF", 6, y)], {"IREF": 2}, geometry, WIDTH)["IREF"]
+    low, high = found.risers[2]
+    print(f"terminal at {y} nm: IREF on row {geometry.rows[found.track]}, pin {low} to {high} nm")
+    assert geometry.rows[found.track] == (2 if y < 1000 else 7)
+    assert geometry.pin_band[0] <= low and high <= geometry.pin_band[1]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_complement_straps_skip_a_row(order):
+    terminals = [terminal("A", 3, 1300), terminal("A", 7, 1300),
+                 terminal("A_N", 4, 1300), terminal("A_N", 8, 1300)][::order]
+    routes = draw.route(terminals, {}, fewer_tracks(3), WIDTH)
+    print(f"A on {routes['A'].track}, A_N on {routes['A_N'].track}")
+    assert abs(routes["A"].track - routes["A_N"].track) == 2
+    with pytest.raises(draw.RoutingError):
+        draw.route(terminals, {}, fewer_tracks(2), WIDTH)
+
+
+def test_unpaired_nets_may_take_next_rows():
+    terminals = [terminal("A", 3, 1300), terminal("A", 7, 1300), terminal("B", 4, 1300), terminal("B", 8, 1300)]
+    routes = draw.route(terminals, {}, fewer_tracks(2), WIDTH)
+    assert {routes["A"].track, routes["B"].track} == {0, 1}
 
 
 def test_two_terminals_on_one_metal2_track_need_no_metal3(geometry):
@@ -175,10 +273,20 @@ def test_lower_and_upper_risers_on_one_metal2_track_stay_apart(geometry):
 
 
 def test_metal3_at_the_cell_side_turns_its_end_cap(geometry):
-    found = draw.route([terminal("A", 4, 730)], {"A": 0}, geometry, WIDTH)["A"]
-    left = min(box[0] for box in found.metal3)
-    print(f"Metal3 starts {left} nm from the left side")
-    assert left >= geometry.edge
+    # A cell ending half a site right of the last Via2, which plan() never makes, turns the right end cap
+    width = geometry.track_x(4) + 240
+    found = draw.route([terminal("A", 0, 730), terminal("A", 4, 730)], {}, geometry, width)["A"]
+    right = max(box[2] for box in found.metal3)
+    print(f"Metal3 ends {width - right} nm from the right side")
+    assert width - right >= geometry.edge and len(found.metal3) == 2
+
+
+def test_strap_runs_from_its_leftmost_to_its_rightmost_via2(geometry):
+    found = draw.route([terminal("A", 3, 730), terminal("A", 9, 730), terminal("A", 6, 3050)], {"A": 1},
+                       geometry, WIDTH)["A"]
+    xs = [geometry.track_x(k) for k, _ in found.vias2]
+    assert found.span == (min(xs) - geometry.m3_reach, max(xs) + geometry.m3_reach)
+    assert [box[0::2] for box in found.metal3] == [found.span]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -226,7 +334,7 @@ def test_covered_supply_gate_goes_through_a_tap():
     print(f"tie under pMOS: {result.plan.sites} sites")
     assert result.plan.links == []
     tap = next(slot for slot in result.plan.slots if slot.kind == "tap")
-    assert tap.start == result.plan.sites - 1
+    assert tap.start == result.plan.sites - 2
     assert result.routes["VDD"].track is not None
 
 
@@ -251,17 +359,63 @@ def test_crowded_cell_is_narrower_with_all_tracks():
     assert found.sites < wide.sites
 
 
-def test_schematic_is_drawn(kit_resistors):
-    schematic = Path(__file__).parent.parent / "cells" / "CML_BIAS.spice"
-    netlist = draw.read_netlist(schematic, "CML_BIAS")
-    result = draw.draw(netlist, resistors=kit_resistors)
+def test_schematic_is_drawn(bias_cell):
+    result = bias_cell
     print(f"CML_BIAS: {result.width_um:.2f} um wide, pMOS row shifted {result.plan.shift} sites")
-    assert set(labels(result, "Metal2")) == {"VBN", "VBP", "IREF"}
+    assert labels(result, "Metal2") == {"VBN": 480, "VBP": 960, "IREF": 1440}
+
+
+def test_schematic_pins_keep_to_the_band(bias_cell):
+    geometry = bias_cell.geometry
+    pins = pin_boxes(bias_cell)
+    print(f"CML_BIAS pins: {pins}")
+    assert pins["VBN"][1::2] == pins["VBP"][1::2] == geometry.pin_band
+    low, high = pins["IREF"][1::2]
+    assert geometry.pin_band[0] <= low and high <= geometry.pin_band[1]
+
+    # IREF covers its Via2 and at most one more row on either side
+    strap_y = geometry.tracks[bias_cell.routes["IREF"].track]
+    assert geometry.pin_span("IREF", [strap_y]) == (low, high)
+    assert low >= strap_y - 420 - geometry.m2_reach and high <= strap_y + 420 + geometry.m2_reach + geometry.m2_min_length
+
+
+def test_schematic_straps_lie_on_the_rows(bias_cell):
+    geometry = bias_cell.geometry
+    metal3 = shapes(bias_cell, "Metal3").merged()
+    ys = sorted({box.center().y for box in (polygon.bbox() for polygon in metal3.each())})
+    print(f"CML_BIAS Metal3 rows at {ys} nm")
+    assert ys and all(y % 420 == 0 and y // 420 in geometry.rows for y in ys)
+    for net in bias_cell.plan.pins:
+        found = bias_cell.routes[net]
+        assert found.track is None or geometry.rows[found.track] in range(2, 8), net
+
+
+def test_schematic_keeps_metal2_off_the_edge_tracks(bias_cell):
+    geometry = bias_cell.geometry
+    width = bias_cell.plan.sites * geometry.site
+    metal2, metal3 = shapes(bias_cell, "Metal2").merged(), shapes(bias_cell, "Metal3").merged()
+    box2, box3 = metal2.bbox(), metal3.bbox()
+    xs = {box.center().x for box in (polygon.bbox() for polygon in metal2.each()) if box.width() == 2 * geometry.m2_half}
+    print(f"CML_BIAS {width} nm wide: Metal2 {box2}, Metal3 {box3}")
+    assert box2.left >= geometry.site - geometry.m2_half and box2.right <= width - geometry.site + geometry.m2_half
+    assert all(x % geometry.site == 0 and 0 < x < width for x in xs)
+    for found in (box2, box3):
+        assert found.left >= geometry.edge and found.right <= width - geometry.edge
+        assert found.bottom >= geometry.edge and found.top <= geometry.height - geometry.edge
 
 
 # Drawing
 def shapes(result, name):
     return db.Region(result.cell.begin_shapes_rec(template.layer(result.layout, name)))
+
+
+def pin_boxes(result):
+    found = {}
+    pins = shapes(result, "Metal2.pin").merged()
+    for net, x in labels(result, "Metal2").items():
+        box = next(polygon.bbox() for polygon in pins.each() if polygon.bbox().left < x < polygon.bbox().right)
+        found[net] = (box.left, box.bottom, box.right, box.top)
+    return found
 
 
 def labels(result, name):
@@ -280,7 +434,7 @@ def test_amplifier_is_drawn():
     assert result.plan.sites * 480 == round(result.width_um * 1000)
     gates = shapes(result, "Activ") & shapes(result, "GatPoly")
     assert gates.count() == 6
-    assert labels(result, "Metal2") == {"INP": 240, "INN": 720, "OUT": 1200, "BIAS": 1680}
+    assert labels(result, "Metal2") == {"INP": 480, "INN": 960, "OUT": 1440, "BIAS": 1920}
     assert set(labels(result, "Metal1")) == {"VDD", "VSS"}
 
 
@@ -311,5 +465,5 @@ def test_draft_is_drawn_with_kit_rppd(kit_resistors):
     print(f"draft: {result.width_um:.2f} um wide after {result.attempts} attempts")
     assert (shapes(result, "Activ") & shapes(result, "GatPoly")).count() == fingers
     assert not db.Region(result.cell.begin_shapes_rec(result.layout.layer(128, 0))).is_empty()
-    assert labels(result, "Metal2") == {"VBN": 240, "VBP": 720, "IREF": 1200}
+    assert labels(result, "Metal2") == {"VBN": 480, "VBP": 960, "IREF": 1440}
     assert all(found.track is not None or len({k for k in found.risers}) <= 1 for found in result.routes.values())

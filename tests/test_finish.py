@@ -9,7 +9,7 @@ from swingport import slice as slicerun
 
 CASES = Path(__file__).parent / "cases" / "slicenet"
 PORTS = ["A", "A_N", "Y", "Y_N", "VBN", "VBP", "VDD", "VSS"]
-BIAS = {"VBN": 0, "VBP": 1}
+BIAS = {"VBN": 1, "VBP": 2}
 
 
 @pytest.fixture(scope="module")
@@ -71,11 +71,42 @@ def test_width_is_whole_sites(library_cell):
 def test_bias_pins_on_first_tracks(library_cell):
     cell, layout, _ = library_cell
     pins = pin_boxes(layout, layout.cell(cell), "Metal2")
-    for net, x in (("VBN", 240), ("VBP", 720)):
+    for net, x in (("VBN", 480), ("VBP", 960)):
         box = pins[net]
         print(f"{net}: {box}")
         assert box.center().x == x
-        assert box.bottom >= 105 and box.top <= 3780 - 105
+        assert (box.bottom, box.top) == (430, 3350)
+
+
+def test_signal_pins_short_and_in_the_band(library_cell):
+    cell, layout, info = library_cell
+    pins = pin_boxes(layout, layout.cell(cell), "Metal2")
+    for net in ("A", "A_N", "Y", "Y_N"):
+        box = pins[net]
+        print(f"{net}: {box}, strap row {info['rows'][net]}")
+        assert box.bottom >= 430 and box.top <= 3350
+        assert box.bottom <= info["rows"][net] - 145 and box.top >= info["rows"][net] + 145
+        assert box.width() * box.height() >= 144000
+        assert box.height() <= 730
+
+
+def test_straps_on_the_metal3_grid_and_pairs_apart(library_cell):
+    _, _, info = library_cell
+    rows = info["rows"]
+    assert all(row % 420 == 0 and 420 <= row <= 3360 for row in rows.values())
+    for net in ("A", "A_N", "Y", "Y_N", "VBN", "VBP"):
+        assert 840 <= rows[net] <= 2940
+    for net in ("A", "Y"):
+        assert abs(rows[net] - rows[net + "_N"]) > 420
+
+
+def test_loads_stacked_right_of_the_slices_with_outputs_inwards(library_cell):
+    _, _, info = library_cell
+    loads = list(info["loads"].values())
+    slices_right = max(x for x, _ in info["slices"]) + 4.98
+    assert {load["output"] for load in loads} == {"Y", "Y_N"}
+    assert loads[0]["x_um"] == loads[1]["x_um"] and loads[0]["output_x_um"] == loads[1]["output_x_um"]
+    assert slices_right < loads[0]["output_x_um"] < loads[0]["x_um"] + 1.0
 
 
 def test_true_and_complement_pins_adjacent(library_cell):
@@ -83,7 +114,7 @@ def test_true_and_complement_pins_adjacent(library_cell):
     pins = pin_boxes(layout, layout.cell(cell), "Metal2")
     for net in ("A", "Y"):
         left, right = pins[net].center().x, pins[net + "_N"].center().x
-        assert (left - 240) % 480 == 0
+        assert left % 480 == 0 and left >= 3 * 480
         assert right - left == 480
 
 
@@ -103,9 +134,9 @@ def test_straps_reach_every_slice(library_cell, table):
         local = piece.pads[net.upper()][0]
         expected = {round(x * 1000) + (piece.width - local if mirrored else local) for x, mirrored in info["slices"]}
         if net in BIAS:
-            expected.add(240 + 480 * BIAS[net])
+            expected.add(480 * BIAS[net])
         elif net in info["pin_tracks"]:
-            expected.add(240 + 480 * info["pin_tracks"][net])
+            expected.add(480 * info["pin_tracks"][net])
         expected |= {round(load["output_x_um"] * 1000) for load in info["loads"].values() if load["output"] == net}
         found = {x for x, y in centres if y == row}
         print(f"{net} on row {row}: Via2 at {sorted(found)}")
@@ -134,16 +165,36 @@ def with_rule(table, name, value):
     return rules.Rules(values, "test table")
 
 
-def test_strap_rows_near_edges(table):
-    assert finish.strap_rows(table) == [210 + 420 * k for k in range(9)]
-    assert finish.strap_rows(with_rule(table, "V2.c", 0.010))[0] == 210
-    assert finish.strap_rows(with_rule(table, "V2.c", 0.015))[0] == 630
+def test_strap_rows_on_the_metal3_grid(table):
+    assert finish.strap_rows(table) == [420 * j for j in range(1, 9)]
+    assert finish.pin_rows(table) == [420 * j for j in range(2, 8)]
+    # Row 2 keeps its landing at 0.43 um up to an end cap of 0.315 um
+    assert finish.pin_rows(with_rule(table, "V2.c1", 0.315))[0] == 840
+    assert finish.pin_rows(with_rule(table, "V2.c1", 0.320))[0] == 1260
+    assert finish.strap_rows(with_rule(table, "V2.c1", 0.220))[0] == 420
+    assert finish.strap_rows(with_rule(table, "V2.c1", 0.225))[0] == 840
+
+
+def test_partner_names_the_other_member():
+    assert finish.partner("A") == "A_N" and finish.partner("A_N") == "A"
+    assert finish.partner("Y_N") == "Y" and finish.partner("VBN") == "VBN_N"
+
+
+def test_pair_straps_stay_off_adjacent_rows(table):
+    pads = {"A": db.Box(380, 1800, 580, 2000), "A_N": db.Box(1340, 1800, 1540, 2000)}
+    piece = finish.Slice("T", 4800, {"Metal2": db.Region(list(pads.values()))},
+                         {net: (box.center().x, box.center().y, db.Polygon(box)) for net, box in pads.items()})
+    rows = finish.assign_rows(piece, ["A", "A_N"], [1680, 2100, 2520], table)
+    assert {rows["A"][0], rows["A_N"][0]} == {1680, 2520}
+    with pytest.raises(finish.FinishError, match="no strap row assignment"):
+        finish.assign_rows(piece, ["A", "A_N"], [1680, 2100], table)
 
 
 def test_landing_moves_end_cap_off_the_edge(table):
     assert finish.landing(1200, 210, table) == db.Box(1055, 110, 1345, 355)
     assert finish.landing(1200, 3570, table) == db.Box(1055, 3425, 1345, 3670)
     assert finish.landing(1200, 1890, table) == db.Box(1100, 1745, 1300, 2035)
+    assert finish.landing(1200, 420, table) == db.Box(1100, 275, 1300, 565)
 
 
 def test_strap_keeps_off_the_sides(table):
@@ -236,15 +287,47 @@ def test_free_span_side_clearance(table):
     assert finish.free_span(480, close, (1000, 1200), table) is None
 
 
+def test_free_span_keeps_to_given_bounds(table):
+    assert finish.free_span(480, db.Region(), (1000, 1200), table, (430, 3350)) == (430, 3350)
+    assert finish.free_span(480, db.Region(), (400, 1200), table, (430, 3350)) is None
+
+
 def test_pins_take_adjacent_free_tracks(table):
-    rows = {"A": 1050, "A_N": 1470}
-    blocked = db.Region(db.Box(1100, 105, 1300, 3675))
-    pins = finish.place_pins(["A", "A_N"], rows, blocked, range(2, 6), table)
+    rows = {"A": 1260, "A_N": 2100}
+    blocked = db.Region(db.Box(1340, 105, 1540, 3675))
+    pins = finish.place_pins(["A", "A_N"], rows, blocked, range(3, 8), {}, table)
     print(pins)
     assert pins["A_N"][0] == pins["A"][0] + 1
-    assert 2 not in (pins["A"][0], pins["A_N"][0])
-    wall = db.Region(db.Box(0, 105, 3000, 3675))
-    assert finish.place_pins(["A", "A_N"], rows, wall, range(2, 6), table) is None
+    assert 3 not in (pins["A"][0], pins["A_N"][0])
+    wall = db.Region(db.Box(0, 105, 4000, 3675))
+    assert finish.place_pins(["A", "A_N"], rows, wall, range(3, 8), {}, table) is None
+
+
+def test_pins_keep_their_straps_short(table):
+    # A strap running from 3.0 to 3.5 um takes the pins at 3.36 and 3.84 um, not the leftmost free pair
+    rows = {"A": 1260, "A_N": 2100}
+    spans = {"A": (3000, 3500), "A_N": (3000, 3500)}
+    pins = finish.place_pins(["A", "A_N"], rows, db.Region(), range(3, 12), spans, table)
+    assert (pins["A"][0], pins["A_N"][0]) == (6, 7)
+    spans = {"A": (3000, 3900), "A_N": (4400, 4500)}
+    pins = finish.place_pins(["A", "A_N"], rows, db.Region(), range(3, 12), spans, table)
+    assert (pins["A"][0], pins["A_N"][0]) == (8, 9)
+
+
+def test_pin_span_is_the_landing_grown_to_the_area_rule(table):
+    # A landing is 290 nm; the area rule needs 720 nm at 200 nm wide, grown evenly
+    assert finish.pin_span(1440, 1680, db.Region(), table) == (1320, 2040)
+    above = db.Region(db.Box(1340, 2040 + 210, 1540, 3000))
+    assert finish.pin_span(1440, 1680, above, table) == (1320, 2040)
+    closer = db.Region(db.Box(1340, 2035 + 210, 1540, 3000))
+    assert finish.pin_span(1440, 1680, closer, table) == (1315, 2035)
+
+    # The band stops a pin at 0.43 um
+    assert finish.pin_span(1440, 840, db.Region(), table) == (480, 1200)
+    boxed = db.Region([db.Box(1340, 1195 + 210, 1540, 3000)])
+    assert finish.pin_span(1440, 840, boxed, table) == (475, 1195)
+    walled = db.Region([db.Box(1340, 1145 + 210, 1540, 3000)])
+    assert finish.pin_span(1440, 840, walled, table) is None
 
 
 def test_runs_on_one_track_keep_apart(table):
@@ -331,21 +414,7 @@ def test_first_slice_clears_the_bias_tracks(table):
     above = unit_with((0, 3675 + 210, 400, 4100), layer="Metal2")
     assert finish.first_offset(above, bias, table) == 105
     assert finish.first_offset({"Metal2": above["Metal2"].moved(0, -5)}, bias, table) == 820 + 210
-
-
-def test_edge_row_pin_stays_off_a_side_track(table):
-    # Short spans on tracks 2 and 3 make tracks 4 and 5 the best pair
-    rows = {"A": 1470, "A_N": 3570}
-    low = db.Region([db.Box(1100, 105, 1300, 1000), db.Box(1580, 105, 1780, 1000)])
-    pins = finish.place_pins(["A", "A_N"], rows, low, range(2, 6), table)
-    assert (pins["A"][0], pins["A_N"][0]) == (4, 5)
-    pins = finish.place_pins(["A", "A_N"], rows, low, range(2, 6), table, side_tracks={5})
-    print(pins)
-    assert pins["A_N"][0] != 5 and pins["A_N"][0] == pins["A"][0] + 1
-    assert finish.place_pins(["A", "A_N"], rows, low, range(2, 6), table, side_tracks={3, 4, 5}) is None
-    rows_inside = {"A": 1470, "A_N": 3150}
-    pins = finish.place_pins(["A", "A_N"], rows_inside, low, range(2, 6), table, side_tracks={5})
-    assert (pins["A"][0], pins["A_N"][0]) == (4, 5)
+    assert finish.first_offset(above, bias, table, origin=22080) == 22080 + 105
 
 
 def test_excluded_rows_are_left_out(table):
@@ -380,12 +449,16 @@ def test_slice_off_the_gate_pitch_fails(tmp_path, table):
         finish.build("T", 2, slice_gds(tmp_path), ["A", "A_N", "VBN", "VBP", "VDD", "VSS"], table, 830)
 
 
-def test_narrowest_plan_wins_in_either_order():
-    wide, narrow = {"width": 10080, "name": "wide"}, {"width": 9600, "name": "narrow"}
-    assert finish.narrowest([wide, narrow])["name"] == "narrow"
-    assert finish.narrowest([narrow, wide])["name"] == "narrow"
-    twin = {"width": 9600, "name": "twin"}
-    assert finish.narrowest([narrow, twin])["name"] == "narrow"
+def test_best_plan_is_narrowest_then_shortest_in_either_order():
+    wide = {"width": 10080, "strap_length": 100, "name": "wide"}
+    narrow = {"width": 9600, "strap_length": 900, "name": "narrow"}
+    assert finish.best_plan([wide, narrow])["name"] == "narrow"
+    assert finish.best_plan([narrow, wide])["name"] == "narrow"
+    short = {"width": 9600, "strap_length": 800, "name": "short"}
+    assert finish.best_plan([narrow, short])["name"] == "short"
+    assert finish.best_plan([short, narrow])["name"] == "short"
+    twin = {"width": 9600, "strap_length": 800, "name": "twin"}
+    assert finish.best_plan([short, twin])["name"] == "short"
 
 
 # Load resistors
@@ -404,12 +477,26 @@ def test_load_resistors_are_drawn(library_cell):
                                                        for r in resistors]
     assert {name: load["l_um"] for name, load in info["loads"].items()} == {r.name: r.l_um for r in resistors}
 
-    # Every body lies in the lower band, right of the slices and inside the cell
+    # The bodies lie one above the other right of the slices, the lower in the resistor band
     width = round(info["width_um"] * 1000)
     slices_right = max(round(x * 1000) for x, _ in info["slices"]) + 4980
+    lower, upper = sorted(bodies, key=lambda box: box.bottom)
+    assert 490 <= lower.bottom and lower.top <= 1450
+    assert upper.bottom - lower.top >= 420 + 2 * 200 and upper.top < 3390
     for body in bodies:
-        assert 490 <= body.bottom and body.top <= 1450
-        assert body.left > slices_right and body.right < width
+        assert slices_right < body.left and body.right < width
+    assert (lower.left, lower.right) == (upper.left, upper.right)
+
+
+def test_pmos_implant_and_well_cleared_over_the_loads(library_cell):
+    cell, layout, info = library_cell
+    top = layout.cell(cell)
+    region = lambda name: db.Region(top.begin_shapes_rec(template.layer(layout, name))).merged()
+    bodies = db.Region(top.begin_shapes_rec(layout.layer(*POLY_RES)))
+    upper = max(bodies.each(), key=lambda polygon: polygon.bbox().bottom).bbox()
+    assert (region("NWell") & db.Region(upper)).is_empty()
+    well = region("NWell") & db.Region(db.Box(upper.left, 0, upper.right, 5000))
+    assert well.bbox().bottom == 3390 and well.bbox().top == 4170
 
 
 def test_load_ends_reach_rail_and_strap(library_cell):
@@ -418,24 +505,24 @@ def test_load_ends_reach_rail_and_strap(library_cell):
     region = lambda name: db.Region(top.begin_shapes_rec(template.layer(layout, name))).merged()
     metal1, metal2, via1, via2 = region("Metal1"), region("Metal2"), region("Via1"), region("Via2")
     rail = db.Region(RAIL_VDD)
-    bodies = sorted((p.bbox() for p in db.Region(top.begin_shapes_rec(layout.layer(*POLY_RES))).each()),
-                    key=lambda box: box.left)
+    bodies = [p.bbox() for p in db.Region(top.begin_shapes_rec(layout.layer(*POLY_RES))).each()]
     outputs = []
-    for body, load in zip(bodies, sorted(info["loads"].values(), key=lambda load: load["x_um"])):
+    for body in bodies:
         y = body.center().y
         heads = [db.Box(body.left - 290, y - 10, body.left - 270, y + 10),
                  db.Box(body.right + 270, y - 10, body.right + 290, y + 10)]
         pieces = [metal1.interacting(db.Region(head)) for head in heads]
         on_rail = [not piece.interacting(rail).is_empty() for piece in pieces]
-        print(f"{load['output']}: heads on the VDD rail {on_rail}")
-        assert sorted(on_rail) == [False, True]
+        print(f"body at y {y}: heads on the VDD rail {on_rail}")
+        assert on_rail == [False, True]
 
-        # Follow the other end up through Via1, Metal2 and Via2 to its strap row
-        end = pieces[on_rail.index(False)]
+        # Follow the output end through Via1, Metal2 and Via2 to the one strap row it reaches
+        end = pieces[0]
         run = metal2.interacting(via1.interacting(end))
         rows = {v.bbox().center().y for v in via2.interacting(run).each()}
-        assert rows == {info["rows"][load["output"]]}
-        outputs.append(load["output"])
+        owners = [net for net, row in info["rows"].items() if row in rows and net in ("Y", "Y_N")]
+        assert len(rows) == 1 and len(owners) == 1
+        outputs.append(owners[0])
     assert sorted(outputs) == ["Y", "Y_N"]
 
 
@@ -448,19 +535,33 @@ def resistor(name, plus="VDD", minus="Y", bulk="VSS", l_um=16.1, bends=0):
     return slicenet.Resistor(name, "rppd", plus, minus, bulk, 0.5, l_um, bends)
 
 
-def test_loads_face_each_other(table):
+def test_loads_face_the_slices(table):
     geometry = draw.Geometry(table)
-    loads, end = finish.load_slots("T", [resistor("XRY"), resistor("XRYN", minus="Y_N")], 20, geometry,
-                                   fake_kit, {"Y", "Y_N"})
-    first, second = loads
-    print([(load.output, load.supply_track, load.output_track, load.slot.start) for load in loads])
-    assert first.slot.start == 20 and second.slot.start == 20 + first.slot.sites
-    assert first.supply_track < first.output_track
-    assert second.output_track < second.supply_track
-    assert end == second.slot.start + second.slot.sites
+    lanes = finish.load_sides("T", [resistor("XRY"), resistor("XRYN", minus="Y_N")], {"Y", "Y_N"})
+    assert lanes["lower"][1] == "Y" and lanes["upper"][1] == "Y_N"
+    left = finish.load_slot(*lanes["lower"], "left", 0, geometry, fake_kit)
+    right = finish.load_slot(*lanes["upper"], "right", 40, geometry, fake_kit)
+    print([(load.output, load.supply_track, load.output_track, load.slot.start) for load in (left, right)])
+    assert left.supply_track < left.output_track
+    assert right.output_track < right.supply_track
+    assert right.slot.start == 40
 
-    # The slot of a 16.1 um body: heads on tracks 1 and 36 of the slot, 38 sites in all
-    assert (first.supply_track - 20, first.output_track - 20, first.slot.sites) == (1, 36, 38)
+    # The slot of a 16.1 um body: heads on tracks 1 and 36 of the slot, 38 sites in all,
+    # counted from half a site left of the slot's first track
+    assert (left.supply_track, left.output_track, left.slot.sites) == (1, 36, 38)
+    assert finish.slot_end(left.slot, geometry) == geometry.track_x(0) - 240 + 38 * 480
+
+
+def test_lanes_clear_each_other_and_the_tie_well(table):
+    geometry = draw.Geometry(table)
+    shape = fake_kit(500, 16100)
+    lanes = finish.lane_y(geometry, shape, table)
+    height = shape.extent.height()
+    assert lanes["lower"] == 970
+    assert lanes["upper"] - lanes["lower"] - height == 420
+    assert lanes["upper"] - lanes["lower"] - height == max(table.nm(r) for r in ("pSD.b", "EXTB.b", "EXTB.c", "Sal.b"))
+    assert finish.nwell_floor(table) == 3630 - 240
+    assert finish.lane_y(geometry, shape, with_rule(table, "Sal.b", 0.5))["upper"] == lanes["upper"] + 80
 
 
 @pytest.mark.parametrize("item, message", [
@@ -469,16 +570,26 @@ def test_loads_face_each_other(table):
     (resistor("XR", bulk="VDD"), "XR joins VDD and Y over VDD"),
     (resistor("XR", minus="TAIL2"), "XR ends on TAIL2, which has no strap"),
     (resistor("XR", l_um=16.1234), "off the 5 nm grid"),
-    (resistor("XR", bends=1), "bent rppd"),
 ])
 def test_bad_load_fails(table, item, message):
     with pytest.raises((finish.FinishError, draw.DrawError), match=message):
-        finish.load_slots("T", [item], 20, draw.Geometry(table), fake_kit, {"Y", "Y_N"})
+        finish.load_sides("T", [item, resistor("XRN", minus="Y_N")], {"Y", "Y_N"})
+
+
+def test_bent_load_fails(table):
+    lanes = finish.load_sides("T", [resistor("XR", bends=1), resistor("XRN", minus="Y_N")], {"Y", "Y_N"})
+    with pytest.raises(draw.DrawError, match="bent rppd"):
+        finish.load_slot(*lanes["lower"], "right", 0, draw.Geometry(table), fake_kit)
 
 
 def test_two_loads_on_one_output_fail(table):
-    with pytest.raises(finish.FinishError, match="XRA and XRB both load Y"):
-        finish.load_slots("T", [resistor("XRA"), resistor("XRB")], 20, draw.Geometry(table), fake_kit, {"Y"})
+    with pytest.raises(finish.FinishError, match="XRA and XRB both load the true output"):
+        finish.load_sides("T", [resistor("XRA"), resistor("XRB")], {"Y"})
+
+
+def test_a_single_load_fails(table):
+    with pytest.raises(finish.FinishError, match="loads come in pairs"):
+        finish.load_sides("T", [resistor("XRA")], {"Y"})
 
 
 def test_load_resistors_are_listed_as_drawn():

@@ -98,3 +98,52 @@ def test_template_rejects_partial_site():
     with pytest.raises(ValueError, match="sites"):
         template.sites(1.50)
     assert template.sites(1.44) == 3
+
+
+def add(tmp_path, gds, shapes):
+    """Add (layer, box in um) shapes to a written case and write it again."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell("CML_CASE")
+    for layer_name, box_um in shapes:
+        cell.shapes(template.layer(layout, layer_name)).insert(template.box(layout, *box_um))
+    layout.write(str(gds))
+
+
+def section(text, start, end):
+    return text[text.index(start):text.index(end, text.index(start))]
+
+
+def test_own_metal_touching_a_pin_joins_it(tmp_path):
+    print("a landing wider than the pin and touching it must join the pin, not the OBS")
+    gds, spice = build(tmp_path)
+    add(tmp_path, gds, [("Metal2", (0.575, 1.0, 0.865, 1.245))])
+    out = tmp_path / "CML_CASE.lef"
+    lef.write(gds, "CML_CASE", out, spice)
+    text = out.read_text()
+    pin = section(text, "PIN Y", "END Y")
+    assert "RECT 0.575 1 0.865 1.245 ;" in pin
+    assert "LAYER Metal2" not in text[text.index("  OBS"):]
+
+
+def test_strap_on_a_pin_via_joins_it_and_others_stay_obstructions(tmp_path):
+    print("the Metal3 strap over a Via2 on the pin joins the pin; a strap without a via stays an obstruction")
+    gds, spice = build(tmp_path)
+    add(tmp_path, gds, [("Via2", (0.625, 1.585, 0.815, 1.775)), ("Metal3", (0.575, 1.58, 1.3, 1.78)),
+                        ("Metal3", (0.3, 2.42, 1.3, 2.62))])
+    out = tmp_path / "CML_CASE.lef"
+    lef.write(gds, "CML_CASE", out, spice)
+    text = out.read_text()
+    pin = section(text, "PIN Y", "END Y")
+    assert "LAYER Metal3 ;\n        RECT 0.575 1.58 1.3 1.78 ;" in pin
+    obstruction = text[text.index("  OBS"):]
+    assert "LAYER Metal3 ;\n      RECT 0.3 2.42 1.3 2.62 ;" in obstruction
+    assert "0.575 1.58 1.3 1.78" not in obstruction
+
+
+def test_two_pins_on_one_shape_fail(tmp_path):
+    print("two nets' pins joined by drawn metal must fail")
+    gds, spice = build(tmp_path)
+    add(tmp_path, gds, [("Metal2", (0.14, 1.0, 0.82, 1.2))])
+    with pytest.raises(lef.LefError, match="VBN and Y share the Metal2 shape|Y and VBN share the Metal2 shape"):
+        lef.write(gds, "CML_CASE", tmp_path / "CML_CASE.lef", spice)

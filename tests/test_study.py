@@ -244,19 +244,27 @@ def extracted():
     return study.EXTRACTED
 
 
+@pytest.fixture(scope="module")
+def fresh_wiring(table, extracted, tmp_path_factory):
+    """The study's wiring measurement on the present layout."""
+    rows = study.wiring(table, tmp_path_factory.mktemp("wiring"), extracted)
+    return {row["pin"]: row for row in rows}
+
+
 # The study measured the layout before the load resistors were added, and
 # signoff/pending lists the stale figure.
 @pytest.mark.xfail(strict=True, reason="the cells' layout changed after the device study")
-def test_wiring_matches_the_study(table, committed, extracted, tmp_path):
-    fresh = {row["pin"]: row for row in study.wiring(table, tmp_path, extracted)}
+def test_wiring_matches_the_study(committed, fresh_wiring):
+    fresh = fresh_wiring
     for stored in committed["wiring"]:
         value = fresh[stored["pin"]]["wiring_ff_per_finger"]
         print(f"{stored['pin']}: {value:.3f} fF per finger against {stored['wiring_ff_per_finger']}")
         assert close(value, float(stored["wiring_ff_per_finger"]))
 
 
-def test_wiring_of_a_against_the_extracted_capacitors(committed, extracted):
-    """A's wiring from the extracted capacitors: A to A_N counts twice, because A_N moves the other way."""
+def test_wiring_of_a_against_the_extracted_capacitors(fresh_wiring, extracted):
+    """A's wiring, measured as the study measures it on the present layout, against the extracted
+    capacitors: A to A_N counts twice, because A_N moves the other way."""
     total = 0.0
     for _, line in sim.spice.logical_lines(extracted.read_text()):
         words = line.split()
@@ -264,7 +272,7 @@ def test_wiring_of_a_against_the_extracted_capacitors(committed, extracted):
             continue
         value = sim.spice_number(words[3])
         total += 2 * value if "A_N" in words[1:3] else value
-    measured = float(committed_row(committed["wiring"], pin="A")["wiring_ff_per_finger"]) * 2
+    measured = fresh_wiring["A"]["wiring_ff_per_finger"] * 2
     print(f"A: {total * 1e15:.2f} fF of drawn capacitors against {measured:.2f} fF measured")
     assert close(measured, total * 1e15, 0.25)
 

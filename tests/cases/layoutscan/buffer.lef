@@ -15,7 +15,9 @@ MACRO CML_CASE
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.14 0.2 0.34 3.58 ;
+        RECT 0.38 0.43 0.58 3.35 ;
+      LAYER Metal3 ;
+        RECT 0.335 2 2.2 2.2 ;
     END
   END VBN
   PIN VBP
@@ -23,7 +25,7 @@ MACRO CML_CASE
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.62 0.2 0.82 3.58 ;
+        RECT 0.86 0.43 1.06 3.35 ;
     END
   END VBP
   PIN A
@@ -31,7 +33,7 @@ MACRO CML_CASE
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.1 0.8 1.3 2.9 ;
+        RECT 1.34 0.8 1.54 2.9 ;
     END
   END A
   PIN A_N
@@ -39,7 +41,7 @@ MACRO CML_CASE
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.58 0.8 1.78 2.9 ;
+        RECT 1.82 0.8 2.02 2.9 ;
     END
   END A_N
   PIN VDD
@@ -63,6 +65,10 @@ MACRO CML_CASE
   OBS
     LAYER Metal1 ;
       RECT 1 1 1.2 2 ;
+    LAYER Metal2 ;
+      RECT 2.3 0.8 2.5 2.9 ;
+    LAYER Metal3 ;
+      RECT 2.3 2.42 2.6 2.62 ;
   END
 END CML_CASE
 

@@ -1,0 +1,73 @@
+.. Written by swingport/wiring.py (python -m swingport.wiring CML_BIAS) from build/extracted/CML_BIAS.spice (copied to build/wiring/CML_BIAS/extracted.spice) and cells/CML_BIAS.spice; do not edit.
+
+CML_BIAS wiring
+===============
+
+These tables give the capacitance that the wiring of CML_BIAS adds to each pin, from its ``signoff extract`` netlist against its schematic. Every pin is simulated at tt, 27 C and 1 MHz with the other pins held at their operating point. You can regenerate the page with ``make wiring`` after the layout changes.
+
+Pin capacitance
+---------------
+
+Wiring is the extracted netlist's capacitance less the schematic's. Devices is the part of it that the extracted devices bring by themselves (their drain areas and the kit's post-layout overlap), and Cw by simulation is the rest, so the two add up to the wiring. Cw sum is the total of the netlist's Cw lines on the pin. The budget comes from the strap model with neighbouring straps and is held against the Cw sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Schematic (fF)
+     - Extracted (fF)
+     - Wiring (fF)
+     - Devices (fF)
+     - Cw by simulation (fF)
+     - Cw sum (fF)
+     - Budget (fF)
+   * - IREF
+     - 167.271
+     - 235.998
+     - 68.727
+     - -6.199
+     - 74.926
+     - 37.173
+     - none
+   * - VBN
+     - 88.774
+     - 148.008
+     - 59.235
+     - 1.568
+     - 57.667
+     - 52.351
+     - none
+   * - VBP
+     - 88.342
+     - 109.359
+     - 21.017
+     - -2.238
+     - 23.255
+     - 21.461
+     - none
+
+Total
+-----
+
+The total wiring is the sum of every Cw line, which signoff reports as CML_BIAS.wiring_fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Total wiring (fF)
+     - 192.473
+
+Cross-check
+-----------
+
+Cw by simulation must match the Cw sum within 10% where every net that a pin's Cw lines reach is held. A pin whose Cw lines reach an inner node that follows it, such as a common source, sees less than the sum. A pin whose Cw lines reach a node that moves against it, such as the tail that VBN sets or a mirror's output, sees more. Such a pin is listed here with both figures.
+
+- IREF: the Cw lines sum to 37.173 fF, but the simulation finds 74.926 fF of wiring (101.6% apart, limit 10%)
+- VBN: the Cw lines sum to 52.351 fF, but the simulation finds 57.667 fF of wiring (10.2% apart, limit 10%)
+
+Misses
+------
+
+None: every target is met.

@@ -4,7 +4,7 @@ swing-port is a MOS current-mode logic (CML) cell library for IHP SG13G2, built 
 
 A cell is a differential pair or a stack of pairs, with an nMOS tail and, on each output, a pMOS load at VBP beside a kit rppd resistor that carries most of the current. Every switching and tail device runs at one current density J, and a cell grows only by its finger count Nf at a fixed finger width and gate length (`tech/sizing.toml`). The swing is the tail current times the load resistance. CML_BIAS holds that product at the target swing dV at every corner: one replica loop sets the tail bias VBN, a second sets the load bias VBP, and the swing reference is a copy of the reference current through a kit rppd resistor. Every CML signal is a pair (X and X_N), and every CML cell takes VBN and VBP on its own Metal2 tracks.
 
-Layouts are generated, never drawn by hand. lclayout places and routes one unit slice of each cell from a technology file that is generated from the kit's rule values (`tech/rules.toml`). klayout.db then places Nf slices side by side, joins their nets, draws the load resistors beside them from the kit's PCell, and adds the bias tracks, the taps, the boundary and the pins. A cell that lclayout cannot produce is drawn by klayout.db, and `make` prints that fallback list with the reason for each cell.
+Layouts are generated, never drawn by hand. lclayout places and routes one unit slice of each cell from a technology file that is generated from the kit's rule values (`tech/rules.toml`). klayout.db then places Nf slices side by side, joins their nets with Metal3 straps on the tech LEF's grid, draws the two load resistors from the kit's PCell in two lanes right of the slices, and adds the bias pins, the taps, the boundary and short Metal2 pins on the tech LEF's Metal2 tracks. `doc/wiring.rst` gives the wiring rules, the strap model and each cell's wiring table. A cell that lclayout cannot produce is drawn by klayout.db, and `make` prints that fallback list with the reason for each cell.
 
 ## Cells
 
@@ -29,7 +29,7 @@ make test     # build, run the project's tests, then the sign-off
 
 `make` creates two environments. `.venv` holds the project's own code with KLayout 0.30. `.venv-lclayout` holds lclayout 0.0.18 with KLayout 0.29, because lclayout 0.0.18 crashes in notch filling with KLayout 0.30. The finished layouts go to `build/gds/` and the abstracts to `build/lef/`. After a change that moves a cell, run `make views` and commit `lef/`, since the sign-off compares the committed LEF with the rebuilt one.
 
-`make layout-scan` checks every layout and committed LEF for the row height, whole sites, the VBN and VBP tracks and the true and complement pin pairs. `make bias-dc` runs the CML_BIAS DC test on the schematic at tt and ss, and `make review-cases` reruns the simulations behind the design review's second set of cases. `make study` reruns the device study and rewrites `study/` (about half an hour on 8 cores, not part of CI); `tests/test_study.py` re-simulates one point of each kind and compares it with the committed CSV files. `make oppoint` reruns the operating-point studies (load, feasibility, bias mismatch, finger count; about 35 minutes, not part of CI).
+`make layout-scan` checks every layout and committed LEF for the row height, whole sites, the VBN and VBP tracks, the pin band, the pins on the 0.48 um Metal2 grid and the true and complement pin pairs. `make wiring` extracts every cell with `signoff extract` and rewrites its wiring table in `doc/wiring/`, and `make strap-model` remeasures the strap model behind each pin's budget (`study/strap_model.csv`, `study/pin_budget.csv`). `make bias-dc` runs the CML_BIAS DC test on the schematic at tt and ss, and `make review-cases` reruns the simulations behind the design review's second set of cases. `make study` reruns the device study and rewrites `study/` (about half an hour on 8 cores, not part of CI); `tests/test_study.py` re-simulates one point of each kind and compares it with the committed CSV files. `make oppoint` reruns the operating-point studies (load, feasibility, bias mismatch, finger count; about 35 minutes, not part of CI).
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`. It prints each stage's wall time.
 
