@@ -50,16 +50,17 @@ define stage
 	@start=$$(date +%s); echo "=== stage $(1)"; $(2) && echo "=== stage $(1) took $$(( $$(date +%s) - start )) s"
 endef
 
-# Build, run the project's tests, then the sign-off
+# Build the library and the routed block, run the project's tests, then the sign-off
 test: setup
 	$(call stage,library,$(MAKE) --no-print-directory library)
+	$(call stage,block,$(MAKE) --no-print-directory block)
 	$(call stage,pytest,$(MAKE) --no-print-directory pytest)
 	$(call stage,signoff,$(MAKE) --no-print-directory signoff)
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: library
+signoff: library block
 	signoff run signoff/cml.toml
 
 clean:

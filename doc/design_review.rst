@@ -50,8 +50,8 @@ This table follows each finding of the plan's design review to the fix that swin
    * - DR8
      - high
      - The flow's port buffering and repair put kit CMOS buffers on CML nets, and the routed LVS still passes.
-     - Port buffering, repair_design, repair_timing and clock tree synthesis are off for the block.
-     - Pending: ``mission:block:netlist_compare``.
+     - Port buffering, repair_design, repair_timing and clock tree synthesis are off for the block (``block/central.tcl``).
+     - ``make block`` compares the routed netlist's instances and connections with ``block/central.v`` (``python -m swingport.netcompare``, ``tests/test_netcompare.py``), allowing only fill and taps. The fault ``block_port_buffer`` turns port buffering on in a copy, and the comparison fails.
    * - DR9
      - medium
      - A three-finger tail has a mismatch sigma of 9.4%, so a band set without it fails mismatch samples.
@@ -154,12 +154,12 @@ Before the cells' wiring was rebuilt, a reviewer who had only the wiring issue's
      - The routed block's DRC and LVS (signoff ``routed``). Open for a block with TopMetal1 stripes over the rows: ``project:layout:inner_straps_near_rails``.
    * - W-3
      - The first LEF rule left a pin net's Metal2 that reaches the pin only through a strap neither pin nor obstruction.
-     - A pin is the Metal2 that touches it and the Metal3 strap joined to it by a Via2; every other shape, a pin net's slice pads included, is an obstruction (W9).
-     - ``tests/test_lef.py`` (a touching landing joins the pin, a strap over the pin's Via2 joins it and another strap stays an obstruction, two pins on one shape fail) and signoff lef.
+     - A pin is the Metal2 that touches it and the Metal3 strap joined to it by a Via2, up to 0.96 um from the Metal2; every other shape, a pin net's slice pads and the strap's far part included, is an obstruction (W9).
+     - ``tests/test_lef.py`` (a touching landing joins the pin, a strap over the pin's Via2 joins it and another strap stays an obstruction, a long strap is cut at 0.96 um, two pins on one shape fail), the layout scan (an obstruction may touch a pin only as its strap's end-to-end continuation) and signoff lef.
    * - W-4
      - The rows beside a pin's strap carry other straps, so the extra crossings of the first W4 gave the router no access.
-     - Pins are no longer than their landing and the area rule; the strap is part of the pin in the LEF, so the router can reach it on Metal3 and from Metal4.
-     - The routed block's detailed-route violation count (``doc/block.rst``).
+     - Pins are no longer than their landing and the area rule. The strap within 0.96 um of the pin is part of the pin in the LEF, so the router can reach it on Metal3 and from Metal4.
+     - The routed block ends detailed routing with zero violations at 55% and at 80% utilisation (``doc/block.rst``).
    * - W-5
      - The ORFS platform's tracks (Metal2 at 0.42 um, Metal3 at 0.48 um) and its 17.5 um core margin put neither the pins nor the straps on a track.
      - The block sets its own tracks (Metal2 0.48 um, Metal3 0.42 um) and puts the core origin on both grids.

@@ -83,7 +83,7 @@ The rules hold for every row cell, whether the finishing step arrays lclayout sl
      - Right of the slices in two lanes, output ends towards the slices, so that Y and Y_N straps end at the same column. Each output's strap row lies on its lane's side of the row's middle, because both loads' Metal2 runs share one track.
    * - W9
      - LEF
-     - A signal or bias pin is every Metal2 shape of its net that touches the pin and the Metal3 strap joined to it by a Via2, so no metal of a pin's own net touches it as an obstruction. All other metal, including a pin net's Metal2 inside the slices, is an obstruction, which keeps the router off it. Obstructions on Metal3 are exactly the drawn straps of inner nets.
+     - A signal or bias pin is every Metal2 shape of its net that touches the pin and the part of the Metal3 strap joined to it by a Via2 that lies within 0.96 um of that Metal2. No metal of a pin's own net lies beside it as an obstruction. Beyond the 0.96 um the strap carries on as an obstruction, end to end with the pin's part, because the detailed router's pin access tries pairs of access points along a pin and took over 15 minutes on CML_BIAS's 131 um VBN strap. All other metal, including a pin net's Metal2 inside the slices, is an obstruction, which keeps the router off it. Obstructions on Metal3 are exactly the drawn straps less the pins' parts.
    * - W10
      - Coupling
      - The coupling of X and of X_N to VBN, VBP, VDD and VSS is measured per pin in the wiring table, and each pair should agree within 20%. The rules do not make it equal (see the misses below).

@@ -114,6 +114,15 @@ def _touch(one, other):
     return gap_x <= TOLERANCE_UM and gap_y <= TOLERANCE_UM
 
 
+def _continues(obstruction, rect):
+    """Whether a Metal3 obstruction carries on a pin's strap: the same bottom and top, meeting at one end only."""
+    if obstruction[0] != "Metal3" or rect[0] != "Metal3":
+        return False
+    same_band = abs(obstruction[2] - rect[2]) <= TOLERANCE_UM and abs(obstruction[4] - rect[4]) <= TOLERANCE_UM
+    end_to_end = abs(obstruction[1] - rect[3]) <= TOLERANCE_UM or abs(obstruction[3] - rect[1]) <= TOLERANCE_UM
+    return same_band and end_to_end
+
+
 def _um(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
 
@@ -177,10 +186,11 @@ def scan_macro(macro):
         elif not any(t + 1 in complement_tracks for t in true_tracks):
             faults.append(f"{name}: {pin_name}{PAIR_SUFFIX} is not on the track right of {pin_name}")
 
-    # Check that no obstruction touches a signal pin on its layer, which the router takes for foreign metal
+    # Check that no obstruction touches a signal pin on its layer, which the router takes for foreign metal;
+    # only a strap that runs on past its pin's reach may continue it end to end on Metal3
     for obstruction in macro["obs"]:
         for pin_name, pin in signals.items():
-            if any(_touch(obstruction, rect) for rect in pin["rects"]):
+            if any(_touch(obstruction, rect) and not _continues(obstruction, rect) for rect in pin["rects"]):
                 layer, *corners = obstruction
                 faults.append(f"{name}: OBS on {layer} at {' '.join(_um(v) for v in corners)} touches pin {pin_name}")
     return faults

@@ -9,6 +9,11 @@ import klayout.db as db
 from swingport import template
 
 ROUTING_LAYERS = ("Metal1", "Metal2", "Metal3")
+
+# A signal pin's Metal3 is its strap within this reach of the pin's Metal2. The
+# router's pin access tries pairs of access points along a pin, so a whole strap
+# in the pin (131 um for VBN of CML_BIAS) makes it run for many minutes.
+STRAP_REACH_NM = 960
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 
@@ -70,7 +75,8 @@ def abstract(gds_path, cell_name, ports, directions):
 
     # Collect pin shapes by the labels that sit on them. A signal pin takes every
     # shape of its net that touches it on its layer and the Metal3 joined to it by
-    # a Via2, because the router takes own-net metal left in OBS for a foreign one.
+    # a Via2 near it, because the router takes own-net metal beside a pin in OBS
+    # for a foreign one. The strap beyond that reach continues the pin in OBS.
     pins = {port: {} for port in ports}
     metals = {name: db.Region(cell.begin_shapes_rec(template.layer(layout, name))).merged()
               for name in ROUTING_LAYERS}
@@ -94,7 +100,8 @@ def abstract(gds_path, cell_name, ports, directions):
                 if layer_name == "Metal2":
                     joined = metals["Metal3"].interacting(via2.interacting(found[layer_name]))
                     if not joined.is_empty():
-                        found["Metal3"] = joined
+                        reach = found[layer_name].bbox().enlarged(STRAP_REACH_NM, STRAP_REACH_NM)
+                        found["Metal3"] = joined & db.Region(reach)
             for name, region in found.items():
                 for polygon in region.each():
                     other = owner[name].get(str(polygon))

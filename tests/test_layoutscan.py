@@ -72,6 +72,9 @@ OBS2 = "RECT 2.3 0.8 2.5 2.9"
     (OBS2, "RECT 2.02 2.9 2.22 3.1", "touches pin A_N"),
     (OBS2, "RECT 1.5 1 1.7 1.2", "touches pin A"),
     ("RECT 2.3 2.42 2.6 2.62", "RECT 2.2 2.2 2.6 2.62", "OBS on Metal3 at 2.2 2.2 2.6 2.62 touches pin VBN"),
+    # A strap's remainder must carry on the pin's strap exactly, not widen or overlap it
+    ("RECT 2.3 2.42 2.6 2.62", "RECT 2.2 2 2.6 2.205", "OBS on Metal3 at 2.2 2 2.6 2.205 touches pin VBN"),
+    ("RECT 2.3 2.42 2.6 2.62", "RECT 2.195 2 2.6 2.2", "OBS on Metal3 at 2.195 2 2.6 2.2 touches pin VBN"),
 ])
 def test_each_limit_fails_just_past(tmp_path, old, new, expected):
     print(f"a case just past the limit must fail: {expected}")
@@ -84,6 +87,8 @@ def test_each_limit_fails_just_past(tmp_path, old, new, expected):
     (OBS2, "RECT 2.025 0.8 2.225 2.9"),
     (OBS2, "RECT 1.545 0.8 1.815 2.9"),
     ("RECT 2.3 2.42 2.6 2.62", "RECT 2.2 2.205 2.6 2.62"),
+    # The strap of VBN carried on past its reach as an obstruction
+    ("RECT 2.3 2.42 2.6 2.62", "RECT 2.2 2 2.6 2.2"),
     # A Metal1 obstruction under a Metal2 pin and one against a rail
     ("RECT 1 1 1.2 2", "RECT 1.3 1 1.6 2"),
     ("RECT 1 1 1.2 2", "RECT 1 0.22 1.2 2"),

@@ -147,3 +147,28 @@ def test_two_pins_on_one_shape_fail(tmp_path):
     add(tmp_path, gds, [("Metal2", (0.14, 1.0, 0.82, 1.2))])
     with pytest.raises(lef.LefError, match="VBN and Y share the Metal2 shape|Y and VBN share the Metal2 shape"):
         lef.write(gds, "CML_CASE", tmp_path / "CML_CASE.lef", spice)
+
+
+def test_long_strap_is_cut_at_the_reach(tmp_path):
+    print("a strap longer than the reach joins the pin up to 0.96 um from its Metal2, and the rest is an obstruction")
+    gds, spice = build(tmp_path)
+    add(tmp_path, gds, [("Via2", (0.625, 1.585, 0.815, 1.775)), ("Metal3", (0.3, 1.58, 1.4, 1.78))])
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell("CML_CASE")
+    cell.shapes(template.layer(layout, "Boundary")).clear()
+    template.draw(layout, cell, 2.4)
+    layout.write(str(gds))
+    out = tmp_path / "CML_CASE.lef"
+    lef.write(gds, "CML_CASE", out, spice)
+    text = out.read_text()
+    pin = section(text, "PIN Y", "END Y")
+    assert "LAYER Metal3 ;\n        RECT 0.3 1.58 1.4 1.78 ;" in pin
+
+    # Widen the strap past the reach on the right: 0.82 + 0.96 = 1.78 um
+    add(tmp_path, gds, [("Metal3", (1.4, 1.58, 2.2, 1.78))])
+    lef.write(gds, "CML_CASE", out, spice)
+    text = out.read_text()
+    pin = section(text, "PIN Y", "END Y")
+    assert "LAYER Metal3 ;\n        RECT 0.3 1.58 1.78 1.78 ;" in pin
+    assert "LAYER Metal3 ;\n      RECT 1.78 1.58 2.2 1.78 ;" in text[text.index("  OBS"):]

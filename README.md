@@ -16,7 +16,9 @@ Layouts are generated, never drawn by hand. lclayout places and routes one unit 
 
 Each buffer carries a level device, an nMOS with its gate at VDD between the tail and the pair, so that its tail sees the V_DS of the tallest stack, which the bias replicas copy. The block sources IREF = nf x Wf x J = 60 uA into CML_BIAS from VDD. The IREF pin sits at 0.54 V at tt and 0.65 V at ss, where a pMOS source of 16 x 2/2 um delivers IREF within 1.3% (`benches/bias_iref.cir`).
 
-The device study (`doc/device_study.rst`) measured the kit's lv devices and the buffer's energy per bit, and fixed J at 0.06 mA/um. The operating-point study (`doc/operating_point.rst`) fixed dV at 0.50 V, the load and the bias device sizes. The other cells of the plan, the routed block and the Liberty and Verilog views are not built yet. `signoff/pending` lists each of them, and the figures that are not met yet.
+The central block (`doc/block.rst`, `block/`) places and routes every row cell with OpenROAD, one CML_BIAS feeding trees of CML_BUF_1 and CML_BUF_2 beside a few kit cells, on the tech LEF's Metal2 and Metal3 grids and with port buffering, repair and clock tree synthesis left out. `make block` builds it into `build/block/` in about 15 s on two cores, fails on any routing violation, and compares the routed netlist with `block/central.v`, allowing only fill.
+
+The device study (`doc/device_study.rst`) measured the kit's lv devices and the buffer's energy per bit, and fixed J at 0.06 mA/um. The operating-point study (`doc/operating_point.rst`) fixed dV at 0.50 V, the load and the bias device sizes. The other cells of the plan, the serializer block and the Liberty and Verilog views are not built yet. `signoff/pending` lists each of them, and the figures that are not met yet.
 
 ## Getting started
 
@@ -24,7 +26,7 @@ You need a machine of the project's kind, with the EDA tools and the IHP SG13G2 
 
 ```
 make          # build the library: both Python environments, every cell's GDS and LEF, the fallback list
-make test     # build, run the project's tests, then the sign-off
+make test     # build, route the central block, run the project's tests, then the sign-off
 ```
 
 `make` creates two environments. `.venv` holds the project's own code with KLayout 0.30. `.venv-lclayout` holds lclayout 0.0.18 with KLayout 0.29, because lclayout 0.0.18 crashes in notch filling with KLayout 0.30. The finished layouts go to `build/gds/` and the abstracts to `build/lef/`. After a change that moves a cell, run `make views` and commit `lef/`, since the sign-off compares the committed LEF with the rebuilt one.
@@ -57,4 +59,5 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 | lef/ | committed LEF abstracts |
 | study/ | the device and operating-point studies' CSV data and plots, written by `make study` and `make oppoint` |
 | doc/ | design review table, device study, operating point and notes |
+| block/ | the central block's netlist generator and Verilog, the OpenROAD script and the GDS writer |
 | tests/ | pytest tests, tests/cases/ (own inputs), tests/fixtures/ (files from elsewhere), tests/faults/ (patches) |
