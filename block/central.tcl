@@ -5,6 +5,7 @@ set out [expr {[info exists ::env(BLOCK_OUT)] ? $::env(BLOCK_OUT) : "$root/build
 set utilisation [expr {[info exists ::env(BLOCK_UTILISATION)] ? $::env(BLOCK_UTILISATION) : 0.55}]
 set density [expr {[info exists ::env(BLOCK_DENSITY)] ? $::env(BLOCK_DENSITY) : 0.65}]
 set iterations [expr {[info exists ::env(BLOCK_ROUTE_ITERATIONS)] ? $::env(BLOCK_ROUTE_ITERATIONS) : 64}]
+set netlist [expr {[info exists ::env(BLOCK_VERILOG)] ? $::env(BLOCK_VERILOG) : "$root/block/central.v"}]
 set fill_masters {sg13g2_decap_8 sg13g2_decap_4 sg13g2_fill_2 sg13g2_fill_1}
 file mkdir $out
 file delete -force $out/central.drc
@@ -26,7 +27,7 @@ if {[llength $cell_lefs] == 0} {
 foreach lef $cell_lefs {
     read_lef $lef
 }
-read_verilog $root/block/central.v
+read_verilog $netlist
 link_design central
 set_thread_count 2
 

@@ -127,4 +127,6 @@ Run                        Utilisation    Rows    Core (um)     Instances  Viola
 
 Of the instances, 18 are the netlist's and the rest the kit's fill (138 and 50). Detailed routing ended at zero violations in both runs, and the netlist comparison passed on the routed Verilog and the DEF. The stress run is kept as a record and is no gate of CI.
 
+``make block-probe`` routes a larger netlist from the same generator as a probe, never a gate: a CML_BUF_1 tree of fan-out 2 over four levels (15 cells), a CML_BUF_2 tree of fan-out 3 over three levels (13 cells), the CML_BIAS and 60 kit cells, at 65% utilisation with a placement density of 0.75. Its 9 rows (194.40 x 34.02 um) hold 303 instances with fill. Detailed routing passed through 52 violations after its first iteration and ended at zero in 19 s on two cores. On a copy of the project whose ``[routed]`` table named the probe's database and GDS, signoff's routed check passed its DRC (no violation) and LVS (804 devices match) as well.
+
 Signoff's routed check (``signoff run signoff/cml.toml --only routed,faults``) passed all five of its items in 19 s on eight cores: each of CML_BIAS, CML_BUF_1 and CML_BUF_2 is used as now drawn, the kit's KLayout deck finds no violation in the block, and LVS matches all 386 devices. The fault ``block_port_buffer`` failed ``make block`` as it must.

@@ -171,7 +171,7 @@ Before the cells' wiring was rebuilt, a reviewer who had only the wiring issue's
    * - W-7
      - No row order that W5, W7 and W8 allow gives X and X_N the same neighbours, so W10 cannot be met by choosing rows.
      - Not fixed. The finishing step weighs adjacent signal straps in its choice, and the wiring table lists each coupling pair.
-     - Pending: ``project:wiring:pair_coupling`` (7 of 16 pairs of CML_BUF_1 and 8 of 16 of CML_BUF_2 over 20%).
+     - Pending: ``project:wiring:pair_coupling`` (6 of the 8 coupling pairs of CML_BUF_1 and 7 of the 8 of CML_BUF_2 over 20%).
    * - W-8
      - Y and Y_N pads are not symmetric in a slice, so their straps differ in length.
      - The finishing step adds twice the difference of each pair's strap lengths to its cost, and both loads end at one column.

@@ -291,7 +291,7 @@ Every miss below stands in ``signoff/pending`` with its figure from the pages of
    * - True and complement node wiring within 20%
      - CML_BUF_1 Y 2.26 against Y_N 3.32 fF (31.7%), CML_BUF_2 Y 7.09 against Y_N 9.13 fF (22.4%)
    * - Coupling of each pair to VBN, VBP, VDD and VSS within 20%
-     - 7 of 16 pairs of CML_BUF_1 and 8 of 16 of CML_BUF_2 miss, for example A_N couples 0.53 fF to VBN and A 0.03 fF
+     - 6 of the 8 coupling pairs of CML_BUF_1 and 7 of the 8 of CML_BUF_2 miss, for example A_N couples 0.53 fF to VBN and A 0.03 fF
    * - Each pin within its budget
      - Y_N of CML_BUF_2 holds 9.24 fF against 9.21 fF
 

@@ -5,7 +5,7 @@ BLOCK_CELLS := CML_BIAS CML_BUF_1 CML_BUF_2
 BLOCK_VIEWS := $(foreach cell,$(BLOCK_CELLS),lef/$(cell).lef build/gds/$(cell).gds)
 BLOCK_SOURCES := block/central.v block/central.tcl block/gds.py
 
-.PHONY: block block-stress block-test
+.PHONY: block block-stress block-test block-probe
 
 # Regenerate the committed netlist when its generator changes
 block/central.v: block/central.py
@@ -43,3 +43,13 @@ block-stress: $(BLOCK_VIEWS) $(BLOCK_SOURCES) | setup
 	grep -E "^=== block|^core |^instances |^detailed route violations |ERROR" build/block-stress/openroad.log; \
 	echo "=== block-stress: openroad ended with status $$status after $$(( $$(date +%s) - start )) s"
 	-PYTHONPATH=$(CURDIR) $(PYTHON) -m swingport.netcompare block/central.v build/block-stress/central.def
+
+# A larger block (28 CML buffers and 60 kit cells at 65%) to probe routing, never a gate;
+# only the router's violation count is read here (doc/block.rst gives a routed check of it)
+block-probe: $(BLOCK_VIEWS) block/central.tcl block/central.py
+	@mkdir -p build/block-probe
+	$(PYTHON) block/central.py --out build/block-probe/probe.v --tree one:CML_BUF_1:2:4 --tree two:CML_BUF_2:3:3 --kit-pairs 30
+	@start=$$(date +%s); BLOCK_OUT=build/block-probe BLOCK_VERILOG=build/block-probe/probe.v BLOCK_UTILISATION=0.65 \
+		BLOCK_DENSITY=0.75 $(OPENROAD) -exit block/central.tcl > build/block-probe/openroad.log 2>&1; status=$$?; \
+	grep -E "^core |^instances |^detailed route violations |ERROR" build/block-probe/openroad.log; \
+	echo "=== block-probe: openroad ended with status $$status after $$(( $$(date +%s) - start )) s"

@@ -248,20 +248,6 @@ def landing(x, row, table):
     return db.Box(x - half, row - cap, x + half, row + cap)
 
 
-def edge_row(row, table):
-    """True for a strap row where a Via2's Metal2 takes its end cap sideways."""
-    height = nm(template.HEIGHT_UM)
-    cap = table.nm("V2.a") // 2 + table.nm("V2.c1")
-    return row - cap < EDGE_KEEP or row + cap > height - EDGE_KEEP
-
-
-def side_column(x, width, table):
-    """True for a Via2 column where the Metal3 takes its end cap to the top and
-    bottom; width None stands for a cell side not yet known."""
-    cap = table.nm("V2.a") // 2 + table.nm("M3.c1")
-    return x - cap < EDGE_KEEP or (width is not None and x + cap > width - EDGE_KEEP)
-
-
 def strap(xs, row, width, table):
     """Metal3 over the Via2 at xs. Next to a cell side the end cap moves to the
     top and bottom, because the Metal3 must stay EDGE_KEEP inside the side."""

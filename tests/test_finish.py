@@ -350,17 +350,6 @@ def test_keep_is_half_the_spacing(table):
     assert finish.keep(with_rule(table, "M2.b", 0.215), "Metal2") == 110
 
 
-def test_edge_rows_and_side_columns(table):
-    assert finish.edge_row(250, table) is False
-    assert finish.edge_row(245, table) is True
-    assert finish.edge_row(3780 - 250, table) is False
-    assert finish.edge_row(3780 - 245, table) is True
-    assert finish.side_column(250, None, table) is False
-    assert finish.side_column(245, None, table) is True
-    assert finish.side_column(4800 - 250, 4800, table) is False
-    assert finish.side_column(4800 - 245, 4800, table) is True
-
-
 def unit_with(*boxes, layer="Metal1"):
     return {layer: db.Region([db.Box(*box) for box in boxes]).merged()}
 

@@ -16,7 +16,7 @@ Layouts are generated, never drawn by hand. lclayout places and routes one unit 
 
 Each buffer carries a level device, an nMOS with its gate at VDD between the tail and the pair, so that its tail sees the V_DS of the tallest stack, which the bias replicas copy. The block sources IREF = nf x Wf x J = 60 uA into CML_BIAS from VDD. The IREF pin sits at 0.54 V at tt and 0.65 V at ss, where a pMOS source of 16 x 2/2 um delivers IREF within 1.3% (`benches/bias_iref.cir`).
 
-The central block (`doc/block.rst`, `block/`) places and routes every row cell with OpenROAD, one CML_BIAS feeding trees of CML_BUF_1 and CML_BUF_2 beside a few kit cells, on the tech LEF's Metal2 and Metal3 grids and with port buffering, repair and clock tree synthesis left out. `make block` builds it into `build/block/` in about 15 s on two cores, fails on any routing violation, and compares the routed netlist with `block/central.v`, allowing only fill.
+The central block (`doc/block.rst`, `block/`) places and routes every row cell with OpenROAD, one CML_BIAS feeding trees of CML_BUF_1 and CML_BUF_2 beside a few kit cells, on the tech LEF's Metal2 and Metal3 grids and with port buffering, repair and clock tree synthesis left out. `make block` builds it into `build/block/` in about 15 s on two cores, fails on any routing violation, and compares the routed netlist with `block/central.v`, allowing only fill. `make block-stress` routes the same netlist at 80% utilisation and `make block-probe` a block of 89 cells at 65%, both as records that never fail CI.
 
 The device study (`doc/device_study.rst`) measured the kit's lv devices and the buffer's energy per bit, and fixed J at 0.06 mA/um. The operating-point study (`doc/operating_point.rst`) fixed dV at 0.50 V, the load and the bias device sizes. The other cells of the plan, the serializer block and the Liberty and Verilog views are not built yet. `signoff/pending` lists each of them, and the figures that are not met yet.
 
