@@ -250,7 +250,7 @@ Wiring tables
 
 ``python -m swingport.wiring CELL ...`` reads the netlist that ``signoff extract signoff/cml.toml CELL`` writes to ``build/extracted/CELL.spice``, copies it to ``build/wiring/CELL/`` and writes a page for each cell ("CML_BUF_1 wiring", "CML_BUF_2 wiring" and "CML_BIAS wiring" in ``doc/wiring/``). ``make wiring`` extracts the three cells and runs it, in about 20 s on two cores. The page's first line names the netlists that it was written from.
 
-Each pin's capacitance comes from simulations of three netlists: the schematic, the extracted netlist, and the extracted netlist without its Cw lines. One copy of the cell is biased as signoff biases it. A buffer gets a CML_BIAS with 60 uA into IREF and its inputs at VDD and VDD - 0.50 V, and CML_BIAS gets 60 uA into IREF. A second copy has every pin driven by a voltage source that follows the first copy's pin, so it sits at the same operating point, and an AC magnitude of 1 V on one pin at a time gives C = Im(I) / (2 pi f). The other pins are AC grounds, as for a library's pin capacitance, and the one VBP node of the fixture cannot feed the pMOS loads' transconductance back into the figure. A buffer's figures are the mean of its two input states. The runs are at tt and 27 C, and at 1 MHz. The buffers' figures move by less than 0.6% from 0.1 MHz to 1 GHz, but the amplifiers of CML_BIAS move its VBN by 5% (schematic) and 12% (extracted) at 100 MHz, while between 0.1 and 10 MHz they hold within 0.2%.
+Each pin's capacitance comes from simulations of three netlists: the schematic, the extracted netlist, and the extracted netlist without its Cw lines. One copy of the cell is biased as signoff biases it. A buffer gets a CML_BIAS with 60 uA into IREF and its inputs at VDD and VDD - 0.50 V, and CML_BIAS gets 60 uA into IREF. A second copy has every pin driven by a voltage source that follows the first copy's pin, so it sits at the same operating point, and an AC magnitude of 1 V on one pin at a time gives C = Im(I) / (2 pi f). The other pins are AC grounds, as for a library's pin capacitance, and the one VBP node of the fixture cannot feed the pMOS loads' transconductance back into the figure. A buffer's figures are the mean of its two input states. The runs are at tt (25 C) and at 1 MHz. The buffers' figures move by less than 0.6% from 0.1 MHz to 1 GHz, but the amplifiers of CML_BIAS move its VBN by 5% (schematic) and 12% (extracted) at 100 MHz, while between 0.1 and 10 MHz they hold within 0.2%.
 
 .. list-table::
    :header-rows: 1
@@ -271,7 +271,7 @@ Each pin's capacitance comes from simulations of three netlists: the schematic, 
 
 The wiring of a pin is the extracted netlist's capacitance less the schematic's, and it splits into the part that the extracted devices bring by themselves and the part of the Cw lines. The extracted devices carry their drawn drain areas and pre_layout=0, with which the kit's model shortens the gate overlap by 9 nm (8.85 nm in the pMOS), so each finger loses 0.07 to 0.08 fF of overlap on each side against the schematic. A pin whose Cw lines reach only held nets sees exactly their sum. A pin coupled to an inner node that follows it sees less, as Y of CML_BUF_2 does to the common source, which follows Y through an input device at the edge of saturation. A pin coupled to a node that moves against it sees more, as VBN of a buffer does to the tail that it sets and IREF of CML_BIAS does to VREF, the output of its mirror. Such a pin is listed under the page's cross-check with both figures, and it is no miss.
 
-The hand calculation takes VBN of CML_BUF_1, the gate of its tail fingers, which sit in saturation with their source on VSS. By hand each finger has 2/3 W L C\ :sub:`ox` of channel and W C\ :sub:`ov` of overlap on each side, with C\ :sub:`ox` and C\ :sub:`ov` from the kit's toxo, toxovo and lov at tt (a schematic's pre_layout=1). Two fingers give 2.243 fF against 2.434 fF simulated, a ratio of 1.085.
+The hand calculation takes VBN of CML_BUF_1, the gate of its tail fingers, which sit in saturation with their source on VSS. By hand each finger has 2/3 W L C\ :sub:`ox` of channel and W C\ :sub:`ov` of overlap on each side, with C\ :sub:`ox` and C\ :sub:`ov` from the kit's toxo, toxovo and lov at tt (a schematic's pre_layout=1). Two fingers give 2.243 fF against 2.435 fF simulated, a ratio of 1.086.
 
 The generator stops with an error on a missing, empty or garbled netlist, a Cw line that it cannot read, a pin missing from either netlist, an extracted port order that differs from the schematic's, a buffer with no budget, a hand calculation out of its bound and a simulation that does not run. It prints every miss with its figure and writes it on the page, but it does not fail on one, so that the pending list can carry it. ``make wiring-test`` runs the tests of both generators, in about 20 s.
 
@@ -289,7 +289,7 @@ Every miss below stands in ``signoff/pending`` with its figure from the pages of
    * - CML_BUF_1.wiring_fF at most 7.05 fF per two tail fingers
      - 21.09 fF, of which 5.6 fF is the rppd bodies and 2.6 fF the rails
    * - True and complement node wiring within 20%
-     - CML_BUF_1 Y 2.26 against Y_N 3.32 fF (31.7%), CML_BUF_2 Y 7.09 against Y_N 9.13 fF (22.4%)
+     - CML_BUF_1 Y 2.26 against Y_N 3.32 fF (31.7%), CML_BUF_2 Y 7.08 against Y_N 9.13 fF (22.4%)
    * - Coupling of each pair to VBN, VBP, VDD and VSS within 20%
      - 6 of the 8 coupling pairs of CML_BUF_1 and 7 of the 8 of CML_BUF_2 miss, for example A_N couples 0.53 fF to VBN and A 0.03 fF
    * - Each pin within its budget

@@ -1,6 +1,5 @@
 # Wiring tables of the extracted cells
 import argparse
-import dataclasses
 import math
 import re
 import shutil
@@ -30,7 +29,6 @@ JOBS = 2
 # within 0.6% from 0.1 MHz to 1 GHz, but the amplifiers of CML_BIAS move its
 # VBN by 5 to 12% at 100 MHz, so the frequency sits two decades lower.
 FREQUENCY_HZ = 1e6
-TEMPERATURE_C = 27.0
 
 # Targets
 TARGET_PER_TWO_FINGERS_FF = 7.05
@@ -277,9 +275,8 @@ def deck_text(cell, netlist_file, pins, ports, setup, state, corner, frequency=F
     return "\n".join(lines + control) + "\n", names
 
 
-def corner_text(temperature=TEMPERATURE_C):
-    corner = dataclasses.replace(sim.load_corner("tt"), temp=temperature)
-    return sim.corner_include(corner)
+def corner_text():
+    return sim.corner_include(sim.load_corner("tt"))
 
 
 def simulate(cell, kind, text, pins, ports, setup, state, run_dir, frequency=FREQUENCY_HZ, bias_text=None):
@@ -602,7 +599,7 @@ def document(table, command):
              title, "=" * len(title), "",
              f"These tables give the capacitance that the wiring of {cell} adds to each pin, from its "
              "``signoff extract`` netlist against its schematic. Every pin is simulated at tt, "
-             f"{TEMPERATURE_C:g} C and {table.frequency / 1e6:g} MHz with the other pins held at their operating "
+             f"{sim.load_corner('tt').temp:g} C and {table.frequency / 1e6:g} MHz with the other pins held at their operating "
              "point" + (f", and each figure is the mean of two input states ({states})" if states else "")
              + ". You can regenerate the page with ``make wiring`` after the layout changes.", ""]
 

@@ -3,7 +3,7 @@
 CML_BIAS wiring
 ===============
 
-These tables give the capacitance that the wiring of CML_BIAS adds to each pin, from its ``signoff extract`` netlist against its schematic. Every pin is simulated at tt, 27 C and 1 MHz with the other pins held at their operating point. You can regenerate the page with ``make wiring`` after the layout changes.
+These tables give the capacitance that the wiring of CML_BIAS adds to each pin, from its ``signoff extract`` netlist against its schematic. Every pin is simulated at tt, 25 C and 1 MHz with the other pins held at their operating point. You can regenerate the page with ``make wiring`` after the layout changes.
 
 Pin capacitance
 ---------------
@@ -22,27 +22,27 @@ Wiring is the extracted netlist's capacitance less the schematic's. Devices is t
      - Cw sum (fF)
      - Budget (fF)
    * - IREF
-     - 167.271
-     - 235.998
-     - 68.727
-     - -6.199
-     - 74.926
+     - 167.162
+     - 236.116
+     - 68.954
+     - -6.198
+     - 75.152
      - 37.173
      - none
    * - VBN
-     - 88.774
-     - 148.008
-     - 59.235
-     - 1.568
-     - 57.667
+     - 88.603
+     - 147.809
+     - 59.205
+     - 1.577
+     - 57.629
      - 52.351
      - none
    * - VBP
-     - 88.342
-     - 109.359
-     - 21.017
-     - -2.238
-     - 23.255
+     - 88.379
+     - 109.369
+     - 20.990
+     - -2.237
+     - 23.227
      - 21.461
      - none
 
@@ -64,8 +64,8 @@ Cross-check
 
 Cw by simulation must match the Cw sum within 10% where every net that a pin's Cw lines reach is held. A pin whose Cw lines reach an inner node that follows it, such as a common source, sees less than the sum. A pin whose Cw lines reach a node that moves against it, such as the tail that VBN sets or a mirror's output, sees more. Such a pin is listed here with both figures.
 
-- IREF: the Cw lines sum to 37.173 fF, but the simulation finds 74.926 fF of wiring (101.6% apart, limit 10%)
-- VBN: the Cw lines sum to 52.351 fF, but the simulation finds 57.667 fF of wiring (10.2% apart, limit 10%)
+- IREF: the Cw lines sum to 37.173 fF, but the simulation finds 75.152 fF of wiring (102.2% apart, limit 10%)
+- VBN: the Cw lines sum to 52.351 fF, but the simulation finds 57.629 fF of wiring (10.1% apart, limit 10%)
 
 Misses
 ------

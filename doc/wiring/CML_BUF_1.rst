@@ -3,7 +3,7 @@
 CML_BUF_1 wiring
 ================
 
-These tables give the capacitance that the wiring of CML_BUF_1 adds to each pin, from its ``signoff extract`` netlist against its schematic. Every pin is simulated at tt, 27 C and 1 MHz with the other pins held at their operating point, and each figure is the mean of two input states (A high, A_N low and A low, A_N high). You can regenerate the page with ``make wiring`` after the layout changes.
+These tables give the capacitance that the wiring of CML_BUF_1 adds to each pin, from its ``signoff extract`` netlist against its schematic. Every pin is simulated at tt, 25 C and 1 MHz with the other pins held at their operating point, and each figure is the mean of two input states (A high, A_N low and A low, A_N high). You can regenerate the page with ``make wiring`` after the layout changes.
 
 Pin capacitance
 ---------------
@@ -38,33 +38,33 @@ Wiring is the extracted netlist's capacitance less the schematic's. Devices is t
      - 1.924
      - 4.544
    * - Y
-     - 3.156
-     - 5.421
+     - 3.155
+     - 5.419
      - 2.264
      - -0.395
-     - 2.659
+     - 2.658
      - 2.624
      - 4.838
    * - Y_N
-     - 3.156
-     - 6.471
-     - 3.315
+     - 3.155
+     - 6.469
+     - 3.314
      - -0.077
-     - 3.392
+     - 3.391
      - 3.487
      - 4.838
    * - VBN
-     - 2.434
-     - 5.653
+     - 2.435
+     - 5.655
      - 3.220
-     - -0.598
-     - 3.818
+     - -0.599
+     - 3.819
      - 3.178
      - 5.228
    * - VBP
-     - 2.934
-     - 5.372
-     - 2.438
+     - 2.936
+     - 5.373
+     - 2.437
      - -1.062
      - 3.500
      - 3.500
@@ -107,7 +107,7 @@ The coupling of each true and complement pin to the bias and supply nets comes f
      - 0.768
      - 0.543
      - 0.342
-     - 3.315
+     - 3.314
    * - A / A_N
      - 0.05
      - 1.72
@@ -154,20 +154,20 @@ The schematic's VBN is the gate of 2 tail fingers in saturation (W 0.5 um, L 0.1
      - Ratio
    * - VBN
      - 2.243
-     - 2.434
-     - 1.085
+     - 2.435
+     - 1.086
 
 Cross-check
 -----------
 
 Cw by simulation must match the Cw sum within 10% where every net that a pin's Cw lines reach is held. A pin whose Cw lines reach an inner node that follows it, such as a common source, sees less than the sum. A pin whose Cw lines reach a node that moves against it, such as the tail that VBN sets or a mirror's output, sees more. Such a pin is listed here with both figures.
 
-- VBN: the Cw lines sum to 3.178 fF, but the simulation finds 3.818 fF of wiring (20.1% apart, limit 10%)
+- VBN: the Cw lines sum to 3.178 fF, but the simulation finds 3.819 fF of wiring (20.1% apart, limit 10%)
 
 Misses
 ------
 
-- node wiring: Y 2.264 fF and Y_N 3.315 fF are 31.7% apart (limit 20%)
+- node wiring: Y 2.264 fF and Y_N 3.314 fF are 31.7% apart (limit 20%)
 - coupling to VBN: A 0.028 fF and A_N 0.531 fF are 94.6% apart (limit 20%)
 - coupling to VBN: Y 0.258 fF and Y_N 0.013 fF are 95.0% apart (limit 20%)
 - coupling to VBP: A 0.080 fF and A_N 0.046 fF are 41.8% apart (limit 20%)

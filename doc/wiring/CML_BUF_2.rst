@@ -3,7 +3,7 @@
 CML_BUF_2 wiring
 ================
 
-These tables give the capacitance that the wiring of CML_BUF_2 adds to each pin, from its ``signoff extract`` netlist against its schematic. Every pin is simulated at tt, 27 C and 1 MHz with the other pins held at their operating point, and each figure is the mean of two input states (A high, A_N low and A low, A_N high). You can regenerate the page with ``make wiring`` after the layout changes.
+These tables give the capacitance that the wiring of CML_BUF_2 adds to each pin, from its ``signoff extract`` netlist against its schematic. Every pin is simulated at tt, 25 C and 1 MHz with the other pins held at their operating point, and each figure is the mean of two input states (A high, A_N low and A low, A_N high). You can regenerate the page with ``make wiring`` after the layout changes.
 
 Pin capacitance
 ---------------
@@ -23,7 +23,7 @@ Wiring is the extracted netlist's capacitance less the schematic's. Devices is t
      - Budget (fF)
    * - A
      - 2.269
-     - 8.758
+     - 8.757
      - 6.489
      - -0.510
      - 6.998
@@ -38,34 +38,34 @@ Wiring is the extracted netlist's capacitance less the schematic's. Devices is t
      - 6.086
      - 8.914
    * - Y
-     - 4.841
-     - 11.927
-     - 7.086
+     - 4.838
+     - 11.923
+     - 7.084
      - -0.790
-     - 7.876
+     - 7.875
      - 7.813
      - 9.207
    * - Y_N
-     - 4.841
-     - 13.973
-     - 9.132
+     - 4.838
+     - 13.968
+     - 9.130
      - -0.155
-     - 9.287
+     - 9.285
      - 9.240
      - 9.207
    * - VBN
-     - 4.868
-     - 13.129
-     - 8.261
-     - -1.197
-     - 9.458
+     - 4.871
+     - 13.133
+     - 8.262
+     - -1.198
+     - 9.460
      - 7.313
      - 9.598
    * - VBP
-     - 5.868
-     - 11.873
-     - 6.004
-     - -2.123
+     - 5.871
+     - 11.874
+     - 6.003
+     - -2.124
      - 8.127
      - 8.127
      - 9.481
@@ -101,13 +101,13 @@ The coupling of each true and complement pin to the bias and supply nets comes f
      - 2.501
      - 0.472
      - 0.367
-     - 7.086
+     - 7.084
    * - Y_N
      - 0.342
      - 0.513
      - 0.925
      - 0.649
-     - 9.132
+     - 9.130
    * - A / A_N
      - 0.01
      - 1.82
@@ -143,13 +143,13 @@ Cross-check
 
 Cw by simulation must match the Cw sum within 10% where every net that a pin's Cw lines reach is held. A pin whose Cw lines reach an inner node that follows it, such as a common source, sees less than the sum. A pin whose Cw lines reach a node that moves against it, such as the tail that VBN sets or a mirror's output, sees more. Such a pin is listed here with both figures.
 
-- VBN: the Cw lines sum to 7.313 fF, but the simulation finds 9.458 fF of wiring (29.3% apart, limit 10%)
+- VBN: the Cw lines sum to 7.313 fF, but the simulation finds 9.460 fF of wiring (29.4% apart, limit 10%)
 
 Misses
 ------
 
 - Y_N: 9.240 fF of wiring over its budget of 9.207 fF
-- node wiring: Y 7.086 fF and Y_N 9.132 fF are 22.4% apart (limit 20%)
+- node wiring: Y 7.084 fF and Y_N 9.130 fF are 22.4% apart (limit 20%)
 - coupling to VBN: A 0.021 fF and A_N 2.025 fF are 99.0% apart (limit 20%)
 - coupling to VBN: Y 0.040 fF and Y_N 0.342 fF are 88.2% apart (limit 20%)
 - coupling to VBP: A 0.169 fF and A_N 0.093 fF are 45.0% apart (limit 20%)
