@@ -271,7 +271,7 @@ Each pin's capacitance comes from simulations of three netlists: the schematic, 
 
 The wiring of a pin is the extracted netlist's capacitance less the schematic's, and it splits into the part that the extracted devices bring by themselves and the part of the Cw lines. The extracted devices carry their drawn drain areas and pre_layout=0, with which the kit's model shortens the gate overlap by 9 nm (8.85 nm in the pMOS), so each finger loses 0.07 to 0.08 fF of overlap on each side against the schematic. A pin whose Cw lines reach only held nets sees exactly their sum. A pin coupled to an inner node that follows it sees less, as Y of CML_BUF_2 does to the common source, which follows Y through an input device at the edge of saturation. A pin coupled to a node that moves against it sees more, as VBN of a buffer does to the tail that it sets and IREF of CML_BIAS does to VREF, the output of its mirror. Such a pin is listed under the page's cross-check with both figures, and it is no miss.
 
-The hand calculation takes VBN of CML_BUF_1, the gate of its tail fingers, which sit in saturation with their source on VSS. By hand each finger has 2/3 W L C\ :sub:`ox` of channel and W C\ :sub:`ov` of overlap on each side, with C\ :sub:`ox` and C\ :sub:`ov` from the kit's toxo, toxovo and lov at tt (a schematic's pre_layout=1). Two fingers give 2.243 fF against 2.435 fF simulated, a ratio of 1.086.
+The hand calculation takes VBN of CML_BUF_1, the gate of its tail fingers, which sit in saturation with their source on VSS. The gate formula gives each finger 2/3 W L C\ :sub:`ox` of channel and W C\ :sub:`ov` of overlap on each side, with C\ :sub:`ox` and C\ :sub:`ov` from the kit's toxo, toxovo and lov at tt (a schematic's pre_layout=1). Two fingers give 2.243 fF against 2.435 fF simulated, a ratio of 1.086.
 
 The generator stops with an error on a missing, empty or garbled netlist, a Cw line that it cannot read, a pin missing from either netlist, an extracted port order that differs from the schematic's, a buffer with no budget, a hand calculation out of its bound and a simulation that does not run. It prints every miss with its figure and writes it on the page, but it does not fail on one, so that the pending list can carry it. ``make wiring-test`` runs the tests of both generators, in about 20 s.
 

@@ -578,7 +578,7 @@ def hand_check(model, table, tech=None):
         rows.append({"item": item, "figure": "hand_per_um", "value": expected, "unit": "fF/um",
                      "about": f"{area:g} aF/um2 x {table.um(rule):g} um + 2 x {perimeter:g} aF/um from the kit's "
                               f"Magic technology; the extraction must agree within {HAND_AGREEMENT:.0%}"})
-        say(f"{item}: {measured:.5f} fF/um extracted, {expected:.5f} fF/um by hand")
+        say(f"{item}: {measured:.5f} fF/um extracted, {expected:.5f} fF/um from the kit's values")
     return rows
 
 

@@ -563,7 +563,7 @@ def judge(table):
     if table.hand and abs(table.hand["ratio"] - 1) > HAND_AGREEMENT:
         hand = table.hand
         raise WiringError(f"{table.cell} {hand['pin']}: the schematic simulates {hand['simulated_ff']:.3f} fF but its "
-                          f"gates come to {hand['hand_ff']:.3f} fF by hand, over {HAND_AGREEMENT:.0%} apart, so the "
+                          f"gates come to {hand['hand_ff']:.3f} fF from the gate formula, over {HAND_AGREEMENT:.0%} apart, so the "
                           "measurement is wrong")
     return misses
 
@@ -651,7 +651,7 @@ def document(table, command):
         hand = table.hand
         lines += ["Hand calculation", "----------------", "",
                   f"The schematic's {hand['pin']} is the gate of {hand['count']} tail fingers in saturation "
-                  f"(W {hand['w_um']:g} um, L {hand['l_um']:g} um). By hand it is 2/3 of their oxide capacitance "
+                  f"(W {hand['w_um']:g} um, L {hand['l_um']:g} um). The gate formula gives 2/3 of their oxide capacitance "
                   "plus both overlaps, from the kit's model oxide thickness and overlap length, and the simulation "
                   f"must agree within {HAND_AGREEMENT:.0%}.", ""]
         lines += list_table(["Pin", "Hand (fF)", "Simulated (fF)", "Ratio"],
@@ -698,7 +698,7 @@ def main(argv=None):
             say(f"{cell}: total wiring {table.total:.3f} fF")
             if table.hand:
                 say(f"{cell} {table.hand['pin']}: {table.hand['simulated_ff']:.3f} fF simulated, "
-                    f"{table.hand['hand_ff']:.3f} fF by hand")
+                    f"{table.hand['hand_ff']:.3f} fF from the gate formula")
             for note in table.notes:
                 say(f"{cell} cross-check: {note}")
             for miss in table.misses:

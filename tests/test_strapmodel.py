@@ -116,7 +116,7 @@ def test_magic_extraction_against_the_kit_values(table, tmp_path):
     per_um, end, _ = strapmodel.fit("metal2_pin", [length / 1000 for length in lengths], totals)
     area, perimeter = strapmodel.kit_wire_values(2)
     expected = strapmodel.hand_line(area, perimeter, table.um("M2.a"))
-    print(f"Metal2 alone: {per_um:.5f} fF/um extracted, {expected:.5f} fF/um by hand, {end:.5f} fF per end")
+    print(f"Metal2 alone: {per_um:.5f} fF/um extracted, {expected:.5f} fF/um from the kit's values, {end:.5f} fF per end")
     assert strapmodel.agrees(per_um, expected, strapmodel.HAND_AGREEMENT)
     assert not strapmodel.agrees(2 * per_um, expected, strapmodel.HAND_AGREEMENT)
     assert end > 0

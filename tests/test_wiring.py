@@ -215,7 +215,7 @@ def test_simulated_wiring_equals_the_hand_sums(wired):
 
 def test_schematic_vbn_against_the_hand_calculation(wired):
     hand = wired.hand
-    print(f"VBN: {hand['simulated_ff']:.3f} fF simulated, {hand['hand_ff']:.3f} fF by hand")
+    print(f"VBN: {hand['simulated_ff']:.3f} fF simulated, {hand['hand_ff']:.3f} fF from the gate formula")
     assert abs(hand["ratio"] - 1) <= wiring.HAND_AGREEMENT
 
 

@@ -143,7 +143,7 @@ The total wiring is the sum of every Cw line, which signoff reports as CML_BUF_1
 Hand calculation
 ----------------
 
-The schematic's VBN is the gate of 2 tail fingers in saturation (W 0.5 um, L 0.13 um). By hand it is 2/3 of their oxide capacitance plus both overlaps, from the kit's model oxide thickness and overlap length, and the simulation must agree within 25%.
+The schematic's VBN is the gate of 2 tail fingers in saturation (W 0.5 um, L 0.13 um). The gate formula gives 2/3 of their oxide capacitance plus both overlaps, from the kit's model oxide thickness and overlap length, and the simulation must agree within 25%.
 
 .. list-table::
    :header-rows: 1
