@@ -254,8 +254,8 @@ class Geometry:
         self.track_offset = nm(template.pin_x(FIRST_TRACK))
         self.pin_band = tuple(nm(y) for y in template.PIN_BAND_UM)
         self.rail = nm(template.RAIL_HALF_UM)
-        self.psd_tap_top = nm(template._PSD_TAP[3])
-        self.psd_pmos = (nm(template._PSD_PMOS[1]), nm(template._PSD_PMOS[3]))
+        self.psd_tap_top = nm(template.PSD_TAP[3])
+        self.psd_pmos = (nm(template.PSD_PMOS[1]), nm(template.PSD_PMOS[3]))
 
         # Contacts and gates
         self.cont = r("Cnt.a")
@@ -270,7 +270,7 @@ class Geometry:
         self.pad_half = self.cont_half + self.poly_enclosure
         self.sd_reach = self.activ_enclosure + self.cont + self.cont_to_gate
         self.gate_min = r("Gat.a")
-        tap_top = nm(template._TAPS["VSS"][1])
+        tap_top = nm(template.TAPS["VSS"][1])
         if self.gate_cont_to_activ - self.poly_enclosure < self.poly_to_activ or \
                 self.psd_tap_top + r("pSD.j") - self.endcap - tap_top < self.poly_to_activ:
             raise DrawError("the rule table puts a gate pad or end cap nearer Activ than Gat.d allows")

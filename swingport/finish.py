@@ -100,7 +100,7 @@ def read_slice(path, cell, table):
         shapes[name] = db.Region(top.begin_shapes_rec(layout.layer(*template.LAYERS[name]))).merged()
 
     # Leave the rails to the row template, which spans the whole cell
-    for bottom, top_um in template._RAILS.values():
+    for bottom, top_um in template.RAILS.values():
         shapes["Metal1"] -= db.Region(db.Box(-box.width(), nm(bottom), 2 * box.width(), nm(top_um)))
 
     # Add the Metal2 end cap along the column at every Via1
@@ -160,11 +160,10 @@ def load_sides(cell, resistors, strapped):
     return sides
 
 
-def load_slot(resistor, output, side, start, geometry, kit):
-    """The slot of one load resistor from site start on, its output end towards the slices
-    (on the right for side "left", else on the left)."""
+def load_slot(resistor, output, start, geometry, kit):
+    """The slot of one load resistor from site start on, its output end on the left, towards the slices."""
     w, l = nm(resistor.w_um), nm(resistor.l_um)
-    nets = ("VDD", output) if side == "left" else (output, "VDD")
+    nets = (output, "VDD")
     device = draw.Device(resistor.name, resistor.model, "rppd", nets + (resistor.bulk,), w, l, 1, resistor.bends)
     shape, left, right, sites = draw.resistor_slot(device, geometry, kit)
     slot = draw.Slot("rppd", device, 0, sites, start, (shape, left, right))
@@ -187,7 +186,7 @@ def lane_y(geometry, shape, table):
 
 def nwell_floor(table):
     """Lowest NWell over the load lanes: the NWell tie under VDD enclosed by NW.e."""
-    return nm(template._TAPS["VDD"][0]) - table.nm("NW.e")
+    return nm(template.TAPS["VDD"][0]) - table.nm("NW.e")
 
 
 def output_run(load, row, geometry, table, y=None):
@@ -198,6 +197,7 @@ def output_run(load, row, geometry, table, y=None):
     half = table.nm("M2.a") // 2
     head = db.Polygon(db.Box(x - half, y - reach, x + half, y + reach))
     return x, run_region(x, head, row, table)
+
 
 def pin_order(ports):
     """Signal ports in pin order, each X directly left of its X_N."""
@@ -435,6 +435,7 @@ def place_pins(signals, rows, obstacles, tracks, spans, table):
             taken.insert(db.Box(x - half, span[0], x + half, span[1]))
     return placed
 
+
 def keep(table, layer):
     """Distance a layer keeps from a cell side: half its spacing, on the 5 nm grid."""
     return -(-table.nm(SPACING[layer]) // 10) * 5
@@ -566,7 +567,7 @@ def arrange(piece, unit, nf, first_mirrored, pitch, rows, signals, table, sides=
         loads, runs, lanes = {}, {}, {}
         if sides:
             for lane, (resistor, output) in sides.items():
-                loads[lane] = load_slot(resistor, output, "right", sites, geometry, kit)
+                loads[lane] = load_slot(resistor, output, sites, geometry, kit)
             lanes = lane_y(geometry, loads["lower"].slot.shape[0], table)
             for lane, load in loads.items():
                 x, run = output_run(load, rows[load.output], geometry, table, lanes[lane])
@@ -668,12 +669,12 @@ def build(cell, nf, slice_gds, ports, table, pitch, resistors=(), kit=None):
     # one Metal2 track with the other lane's, on its own side of the row's middle.
     best = None
     for order in layouts:
-        lanes = dict(excluded)
+        kept_out = dict(excluded)
         for lane, (_, output) in order.items():
             far = [row for row in strap_rows(table) if (row > height // 2 if lane == "lower" else row < height // 2)]
-            lanes[output.upper()] = sorted(set(lanes.get(output.upper(), [])) | set(far))
+            kept_out[output.upper()] = sorted(set(kept_out.get(output.upper(), [])) | set(far))
         try:
-            choices = row_assignments(piece, nets, strap_rows(table), table, excluded=lanes)
+            choices = row_assignments(piece, nets, strap_rows(table), table, excluded=kept_out)
         except FinishError:
             continue
         for count, assignment in enumerate(choices):
@@ -709,8 +710,8 @@ def build(cell, nf, slice_gds, ports, table, pitch, resistors=(), kit=None):
     template.draw(layout, top, width / 1000)
     if loads:
         left = plan["load_left"]
-        for name, (low, high) in (("pSD", (nm(template._PSD_PMOS[1]), nm(template._PSD_PMOS[3]))),
-                                  ("NWell", (nm(template._NWELL[1]), nwell_floor(table)))):
+        for name, (low, high) in (("pSD", (nm(template.PSD_PMOS[1]), nm(template.PSD_PMOS[3]))),
+                                  ("NWell", (nm(template.NWELL[1]), nwell_floor(table)))):
             shapes = top.shapes(template.layer(layout, name))
             region = db.Region(shapes) - db.Region(db.Box(left, low, width + 1000, high))
             shapes.clear()
@@ -772,9 +773,10 @@ def build(cell, nf, slice_gds, ports, table, pitch, resistors=(), kit=None):
                     "straps_um": {net: (row / 1000, low / 1000, high / 1000)
                                   for net, (row, low, high) in plan["extents"].items()},
                     "loads": {load.slot.device.name: {"output": load.output, "l_um": load.slot.device.l / 1000,
-                                                      "x_um": load.slot.start * site / 1000,
+                                                      "x_um": (geometry.track_x(load.slot.start) - site // 2) / 1000,
                                                       "output_x_um": geometry.track_x(load.output_track) / 1000}
                               for load in loads.values()}}
+
 
 def finish(cell, slice_dir=SLICE_DIR, gds_dir=GDS_DIR, cells_dir=CELLS, sizing=slicenet.SIZING, table=None,
            kit=None, pcell_dir=PCELL_DIR):

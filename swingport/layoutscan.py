@@ -10,7 +10,7 @@ from swingport import template
 
 PAIR_SUFFIX = "_N"
 TOLERANCE_UM = 0.0005
-SUPPLIES = tuple(template._RAILS)
+SUPPLIES = tuple(template.RAILS)
 
 
 class ScanError(Exception):
@@ -210,7 +210,7 @@ def read_gds(path, cell_name):
     metal2 = db.Region(cell.begin_shapes_rec(template.layer(layout, "Metal2"))).merged()
     via1 = db.Region(cell.begin_shapes_rec(template.layer(layout, "Via1")))
     rails = db.Region()
-    for bottom, top in template._RAILS.values():
+    for bottom, top in template.RAILS.values():
         rails.insert(db.Box(box.left, round(bottom / um), box.right, round(top / um)))
     for layer_name in ("Metal1", "Metal2", "Metal3"):
         shapes = db.Region(cell.begin_shapes_rec(template.layer(layout, layer_name + ".pin"))).merged()

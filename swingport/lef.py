@@ -81,7 +81,6 @@ def abstract(gds_path, cell_name, ports, directions):
     metals = {name: db.Region(cell.begin_shapes_rec(template.layer(layout, name))).merged()
               for name in ROUTING_LAYERS}
     via2 = db.Region(cell.begin_shapes_rec(template.layer(layout, "Via2"))).merged()
-    owner = {name: {} for name in ROUTING_LAYERS}
     for layer_name in ROUTING_LAYERS:
         metal = metals[layer_name]
         pin_region = db.Region(cell.begin_shapes_rec(template.layer(layout, layer_name + ".pin"))).merged()
@@ -103,13 +102,16 @@ def abstract(gds_path, cell_name, ports, directions):
                         reach = found[layer_name].bbox().enlarged(STRAP_REACH_NM, STRAP_REACH_NM)
                         found["Metal3"] = joined & db.Region(reach)
             for name, region in found.items():
-                for polygon in region.each():
-                    other = owner[name].get(str(polygon))
-                    if other not in (None, net):
-                        raise LefError(f"{gds_path}: {other} and {net} share the {name} shape at {polygon.bbox()}")
-                    owner[name][str(polygon)] = net
                 pins[net].setdefault(name, db.Region())
                 pins[net][name] += region
+
+    # Fail where the pins of two nets take the same metal
+    for layer_name in ROUTING_LAYERS:
+        for index, one in enumerate(ports):
+            for other in ports[index + 1:]:
+                shared = pins[one].get(layer_name, db.Region()) & pins[other].get(layer_name, db.Region())
+                if not shared.is_empty():
+                    raise LefError(f"{gds_path}: {one} and {other} share the {layer_name} shape at {shared.bbox()}")
 
     # Obstruct the metal that no pin takes
     obstruction = {}

@@ -84,8 +84,8 @@ def grid(table, sizing):
     # Place nMOS above the tap pSD and pMOS below the top of the pMOS pSD, each
     # with the gate clearance of pSD.j and pSD.i. The edges are read from the
     # row template, so that the slice follows it when it changes.
-    tap_psd_top = round(template._PSD_TAP[3] * 1000)
-    pmos_psd_top = round(template._PSD_PMOS[3] * 1000)
+    tap_psd_top = round(template.PSD_TAP[3] * 1000)
+    pmos_psd_top = round(template.PSD_PMOS[3] * 1000)
     offset_n = tap_psd_top + table.nm("pSD.j")
     offset_p = height - pmos_psd_top + table.nm("pSD.i")
     offset = max(offset_n, offset_p)
@@ -118,7 +118,7 @@ def grid(table, sizing):
     # Check the rows clear the rails and the NWell edge clears the nMOS
     if contact_row_n - table.nm("M1.a") // 2 - (rail_half + table.nm("M1.e")) < 0:
         raise TechError("nMOS contact row is too close to the VSS rail")
-    nwell_bottom = round(template._NWELL[1] * 1000)
+    nwell_bottom = round(template.NWELL[1] * 1000)
     if nwell_bottom - n_top < table.nm("NW.d"):
         raise TechError(f"nMOS active top {n_top} nm is closer than NW.d to the NWell at {nwell_bottom} nm")
 

@@ -42,13 +42,13 @@ LAYERS = {
 
 # Kit row geometry, in um: the rails, tap strips, wells and implants of the
 # kit's own cells, so that a cell abuts them and itself in every flip.
-_RAILS = {"VSS": (-0.22, 0.22), "VDD": (3.56, 4.00)}
-_TAPS = {"VSS": (-0.15, 0.15), "VDD": (3.63, 3.93)}
+RAILS = {"VSS": (-0.22, 0.22), "VDD": (3.56, 4.00)}
+TAPS = {"VSS": (-0.15, 0.15), "VDD": (3.63, 3.93)}
 _TAP_CONTACT_Y = {"VSS": 0.0, "VDD": 3.78}
 _CONTACT_UM = 0.16
-_NWELL = (-0.24, 1.75, 0.24, 4.17)
-_PSD_TAP = (-0.065, -0.18, 0.065, 0.18)
-_PSD_PMOS = (-0.065, 1.76, 0.065, 3.60)
+NWELL = (-0.24, 1.75, 0.24, 4.17)
+PSD_TAP = (-0.065, -0.18, 0.065, 0.18)
+PSD_PMOS = (-0.065, 1.76, 0.065, 3.60)
 _LABEL_SIZE_UM = 0.2
 
 
@@ -102,11 +102,11 @@ def draw(layout, cell, width_um):
     width = width_um
 
     # Draw rails with their pins and labels
-    for net, (bottom, top) in _RAILS.items():
+    for net, (bottom, top) in RAILS.items():
         pin(layout, cell, "Metal1", (0.0, bottom, width, top), net)
 
     # Draw tap strips with a contact on every site
-    for net, (bottom, top) in _TAPS.items():
+    for net, (bottom, top) in TAPS.items():
         cell.shapes(layer(layout, "Activ")).insert(box(layout, 0.0, bottom, width, top))
         y = _TAP_CONTACT_Y[net]
         for index in range(sites(width_um)):
@@ -115,9 +115,9 @@ def draw(layout, cell, width_um):
                 box(layout, x - _CONTACT_UM / 2, y - _CONTACT_UM / 2, x + _CONTACT_UM / 2, y + _CONTACT_UM / 2))
 
     # Draw wells and implants
-    left, bottom, right, top = _NWELL
+    left, bottom, right, top = NWELL
     cell.shapes(layer(layout, "NWell")).insert(box(layout, left, bottom, width + right, top))
-    for left, bottom, right, top in (_PSD_TAP, _PSD_PMOS):
+    for left, bottom, right, top in (PSD_TAP, PSD_PMOS):
         cell.shapes(layer(layout, "pSD")).insert(box(layout, left, bottom, width + right, top))
 
     # Draw boundary

@@ -528,17 +528,17 @@ def test_loads_face_the_slices(table):
     geometry = draw.Geometry(table)
     lanes = finish.load_sides("T", [resistor("XRY"), resistor("XRYN", minus="Y_N")], {"Y", "Y_N"})
     assert lanes["lower"][1] == "Y" and lanes["upper"][1] == "Y_N"
-    left = finish.load_slot(*lanes["lower"], "left", 0, geometry, fake_kit)
-    right = finish.load_slot(*lanes["upper"], "right", 40, geometry, fake_kit)
-    print([(load.output, load.supply_track, load.output_track, load.slot.start) for load in (left, right)])
-    assert left.supply_track < left.output_track
-    assert right.output_track < right.supply_track
-    assert right.slot.start == 40
+    lower = finish.load_slot(*lanes["lower"], 40, geometry, fake_kit)
+    upper = finish.load_slot(*lanes["upper"], 40, geometry, fake_kit)
+    print([(load.output, load.supply_track, load.output_track, load.slot.start) for load in (lower, upper)])
+    for load in (lower, upper):
+        assert load.output_track < load.supply_track
+        assert load.slot.start == 40
 
     # The slot of a 16.1 um body: heads on tracks 1 and 36 of the slot, 38 sites in all,
     # counted from half a site left of the slot's first track
-    assert (left.supply_track, left.output_track, left.slot.sites) == (1, 36, 38)
-    assert finish.slot_end(left.slot, geometry) == geometry.track_x(0) - 240 + 38 * 480
+    assert (lower.output_track - 40, lower.supply_track - 40, lower.slot.sites) == (1, 36, 38)
+    assert finish.slot_end(lower.slot, geometry) == geometry.track_x(40) - 240 + 38 * 480
 
 
 def test_lanes_clear_each_other_and_the_tie_well(table):
@@ -568,7 +568,7 @@ def test_bad_load_fails(table, item, message):
 def test_bent_load_fails(table):
     lanes = finish.load_sides("T", [resistor("XR", bends=1), resistor("XRN", minus="Y_N")], {"Y", "Y_N"})
     with pytest.raises(draw.DrawError, match="bent rppd"):
-        finish.load_slot(*lanes["lower"], "right", 0, draw.Geometry(table), fake_kit)
+        finish.load_slot(*lanes["lower"], 0, draw.Geometry(table), fake_kit)
 
 
 def test_two_loads_on_one_output_fail(table):
