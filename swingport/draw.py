@@ -243,6 +243,20 @@ def read_netlist(path, cell=None):
     return Netlist(name, ports, devices, str(path))
 
 
+def grow_evenly(bottom, top, least, low, high):
+    """The span bottom to top grown to at least least, evenly about its middle while both
+    sides have room inside low to high and then on the side that has; None if it cannot."""
+    middle = (bottom + top) / 2
+    while top - bottom < least:
+        if top + GRID <= high and (top - middle <= middle - bottom or bottom - GRID < low):
+            top += GRID
+        elif bottom - GRID >= low:
+            bottom -= GRID
+        else:
+            return None
+    return (bottom, top)
+
+
 # Geometry from the rule table
 class Geometry:
     def __init__(self, rules):
@@ -317,26 +331,17 @@ class Geometry:
                 if not pinned or (y - self.m2_reach >= low and y + self.m2_reach <= high)]
 
     def pin_span(self, net, ys):
-        """Bottom and top of a Metal2 pin: the whole pin band for a bias pin or a pin with nothing to reach, else the
-        landings at ys and one more Metal3 crossing on each side where the band allows."""
+        """Bottom and top of a Metal2 pin: the whole pin band for a bias pin or a pin with nothing to reach, else
+        the landings of its vias at ys, grown evenly to the least Metal2 area inside the band."""
         low, high = self.pin_band
         if net in template.BIAS_PIN_TRACKS or not ys:
             return (low, high)
-        crossings = [self.tracks[index] for index in self.strap_tracks(True)]
-        below = [y for y in crossings if y < min(ys)]
-        above = [y for y in crossings if y > max(ys)]
-        bottom = (max(below) if below else min(ys)) - self.m2_reach
-        top = (min(above) if above else max(ys)) + self.m2_reach
-
-        # Grow a pin with a crossing on one side only to the least Metal2 area, inside the band
-        short = self.m2_min_length - (top - bottom)
-        if bottom >= low and top <= high and short > 0:
-            grown = min(high, top + short)
-            bottom, top = max(low, bottom - (short - (grown - top))), grown
-        if bottom < low or top > high or top - bottom < self.m2_min_length:
+        bottom, top = min(ys) - self.m2_reach, max(ys) + self.m2_reach
+        span = grow_evenly(bottom, top, self.m2_min_length, low, high) if bottom >= low and top <= high else None
+        if span is None:
             raise RoutingError(f"the pin of net {net} does not fit the pin band {low / 1000:g} to {high / 1000:g} um "
                                f"around its vias at {', '.join(f'{y / 1000:g}' for y in sorted(ys))} um")
-        return (bottom, top)
+        return span
 
     def half(self, kind, w):
         """Activ, contact and gate rows of one device half, in nm."""

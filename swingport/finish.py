@@ -379,17 +379,7 @@ def pin_span(x, row, obstacles, table):
     room = free_span(x, obstacles, (row - reach, row + reach), table, PIN_BAND)
     if room is None:
         return None
-    low, high = row - reach, row + reach
-
-    # Grow evenly to the area rule, then on whichever side has room
-    while high - low < least:
-        if high + 5 <= room[1] and (high - row <= row - low or low - 5 < room[0]):
-            high += 5
-        elif low - 5 >= room[0]:
-            low -= 5
-        else:
-            return None
-    return (low, high)
+    return draw.grow_evenly(row - reach, row + reach, least, *room)
 
 
 def place_pins(signals, rows, obstacles, tracks, spans, table):

@@ -168,13 +168,15 @@ def test_pin_band_comes_from_the_template(geometry):
     # A bias pin runs the whole band
     ("VBN", [1680], (430, 3350)),
     ("VBP", [], (430, 3350)),
-    # One row either side of the Via2 on row 4
-    ("IREF", [1680], (1260 - 145, 2100 + 145)),
-    # Row 1 lies outside the band, so the pin stops at its own landing and grows to the least Metal2 area
-    ("IREF", [840], (840 - 145, 1260 + 145 + 10)),
-    ("IREF", [2940], (2520 - 145, 2940 + 145 + 10)),
-    # Via1s on the pin track reach from the row below the lowest to the row above the highest
-    ("IREF", [1000, 1500], (840 - 145, 1680 + 145)),
+    # The landing of a Via2 on row 4, grown evenly to the least Metal2 area of 0.72 um
+    ("IREF", [1680], (1680 - 360, 1680 + 360)),
+    ("IREF", [840], (840 - 360, 840 + 360)),
+    ("IREF", [2940], (2940 - 360, 2940 + 360)),
+    # Beside the band's edge the pin grows on the side that has room
+    ("IREF", [575], (430, 430 + 720)),
+    ("IREF", [3205], (3350 - 720, 3350)),
+    # Via1s on the pin track: from the lowest landing to the highest, already over the least area
+    ("IREF", [1000, 1500], (1000 - 145, 1500 + 145)),
 ])
 def test_pin_span(geometry, net, ys, expected):
     found = geometry.pin_span(net, ys)
@@ -373,10 +375,11 @@ def test_schematic_pins_keep_to_the_band(bias_cell):
     low, high = pins["IREF"][1::2]
     assert geometry.pin_band[0] <= low and high <= geometry.pin_band[1]
 
-    # IREF covers its Via2 and at most one more row on either side
+    # IREF is the landing of its Via2, grown to the least Metal2 area
     strap_y = geometry.tracks[bias_cell.routes["IREF"].track]
     assert geometry.pin_span("IREF", [strap_y]) == (low, high)
-    assert low >= strap_y - 420 - geometry.m2_reach and high <= strap_y + 420 + geometry.m2_reach + geometry.m2_min_length
+    assert low <= strap_y - geometry.m2_reach and high >= strap_y + geometry.m2_reach
+    assert high - low == geometry.m2_min_length
 
 
 def test_schematic_straps_lie_on_the_rows(bias_cell):
@@ -467,3 +470,18 @@ def test_draft_is_drawn_with_kit_rppd(kit_resistors):
     assert not db.Region(result.cell.begin_shapes_rec(result.layout.layer(128, 0))).is_empty()
     assert labels(result, "Metal2") == {"VBN": 480, "VBP": 960, "IREF": 1440}
     assert all(found.track is not None or len({k for k in found.risers}) <= 1 for found in result.routes.values())
+
+
+@pytest.mark.parametrize("bottom, top, low, high, expected", [
+    (1535, 1825, 430, 3350, (1320, 2040)),
+    # Short of room above, the rest comes from below, and the other way round
+    (1535, 1825, 430, 1830, (1110, 1830)),
+    (1535, 1825, 1530, 3350, (1530, 2250)),
+    # Just enough room in all, and 5 nm too little
+    (1535, 1825, 1320, 2040, (1320, 2040)),
+    (1535, 1825, 1325, 2040, None),
+    # Already long enough
+    (800, 1600, 430, 3350, (800, 1600)),
+])
+def test_grow_evenly(bottom, top, low, high, expected):
+    assert draw.grow_evenly(bottom, top, 720, low, high) == expected

@@ -23,27 +23,27 @@ Wiring is the extracted netlist's capacitance less the schematic's. Devices is t
      - Budget (fF)
    * - IREF
      - 167.162
-     - 236.116
-     - 68.954
+     - 236.100
+     - 68.937
      - -6.198
-     - 75.152
-     - 37.173
+     - 75.135
+     - 37.150
      - none
    * - VBN
      - 88.603
-     - 147.809
-     - 59.205
+     - 147.807
+     - 59.204
      - 1.577
-     - 57.629
-     - 52.351
+     - 57.627
+     - 52.349
      - none
    * - VBP
      - 88.379
-     - 109.369
-     - 20.990
+     - 109.363
+     - 20.985
      - -2.237
-     - 23.227
-     - 21.461
+     - 23.222
+     - 21.455
      - none
 
 Total
@@ -57,15 +57,15 @@ The total wiring is the sum of every Cw line, which signoff reports as CML_BIAS.
    * - Figure
      - Value
    * - Total wiring (fF)
-     - 192.473
+     - 192.457
 
 Cross-check
 -----------
 
 Cw by simulation must match the Cw sum within 10% where every net that a pin's Cw lines reach is held. A pin whose Cw lines reach an inner node that follows it, such as a common source, sees less than the sum. A pin whose Cw lines reach a node that moves against it, such as the tail that VBN sets or a mirror's output, sees more. Such a pin is listed here with both figures.
 
-- IREF: the Cw lines sum to 37.173 fF, but the simulation finds 75.152 fF of wiring (102.2% apart, limit 10%)
-- VBN: the Cw lines sum to 52.351 fF, but the simulation finds 57.629 fF of wiring (10.1% apart, limit 10%)
+- IREF: the Cw lines sum to 37.150 fF, but the simulation finds 75.135 fF of wiring (102.2% apart, limit 10%)
+- VBN: the Cw lines sum to 52.349 fF, but the simulation finds 57.627 fF of wiring (10.1% apart, limit 10%)
 
 Misses
 ------
