@@ -123,24 +123,11 @@ def resize(text, sizes, where="netlist"):
 
 def device_names(text, subckt, where="netlist"):
     """Names of the device lines inside one subcircuit."""
-    names, inside, closed = [], False, False
     try:
-        logical = spice.logical_lines(text)
+        _, body = spice.subckt_body(text, subckt)
     except ValueError as error:
         raise BiasError(f"{where}: {error}") from None
-    for _, line in logical:
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt" and words[1:2] == [subckt]:
-            inside = True
-        elif inside and head == ".ends":
-            closed = True
-            break
-        elif inside and not head.startswith("."):
-            names.append(words[0])
-    if not closed:
-        raise BiasError(f"{where}: no complete .subckt {subckt}")
-    return names
+    return [words[0] for _, words in body]
 
 
 def nominal_subckt(text, name, new_name, where="netlist"):

@@ -300,33 +300,10 @@ def read_subckt(path, name):
         raise SimError(f"cannot read netlist {path}: {error.strerror}") from None
 
     try:
-        logical = spice.logical_lines(text)
+        ports, body = spice.subckt_body(text, name)
     except ValueError as error:
         raise SimError(f"{path}: {error}") from None
-
-    ports, devices, inside, closed = None, [], False, False
-    for number, line in logical:
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            if inside:
-                raise SimError(f"{path}:{number}: .subckt inside .subckt {name}")
-            if len(words) > 1 and words[1] == name:
-                inside, ports = True, words[2:]
-            continue
-        if not inside:
-            continue
-        if head == ".ends":
-            closed = True
-            break
-        if head.startswith("."):
-            raise SimError(f"{path}:{number}: unexpected {words[0]} in {name}")
-        devices.append(_device(path, number, words))
-    if ports is None:
-        raise SimError(f"{path}: no .subckt {name}")
-    if not closed:
-        raise SimError(f"{path}: .subckt {name} has no .ends")
-    return ports, devices
+    return ports, [_device(path, number, words) for number, words in body]
 
 
 def _device(path, number, words):

@@ -44,3 +44,28 @@ def split_words(words):
         else:
             nodes.append(word)
     return nodes, params
+
+
+def subckt_body(text, name):
+    """Ports and (line number, words) of each statement inside .subckt name. A .subckt
+    inside it, another dot line inside it, no .subckt name or no .ends raise ValueError."""
+    ports, body, inside = None, [], False
+    for number, line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if inside:
+                raise ValueError(f"line {number}: .subckt inside .subckt {name}")
+            if len(words) > 1 and words[1] == name:
+                inside, ports = True, [word for word in words[2:] if "=" not in word]
+            continue
+        if not inside:
+            continue
+        if head == ".ends":
+            return ports, body
+        if head.startswith("."):
+            raise ValueError(f"line {number}: unexpected {words[0]} in {name}")
+        body.append((number, words))
+    if ports is None:
+        raise ValueError(f"no .subckt {name}")
+    raise ValueError(f".subckt {name} has no .ends")

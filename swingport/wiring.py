@@ -72,39 +72,20 @@ def read_netlist(path, cell, extracted=True):
     if not text.strip():
         raise WiringError(f"{path} is empty")
     try:
-        statements = spice.logical_lines(text)
+        ports, body = spice.subckt_body(text, cell)
     except ValueError as error:
         raise WiringError(f"{path}: {error}") from None
 
-    ports, capacitors, inside, closed = None, [], False, False
-    for number, line in statements:
-        words = line.split()
-        head = words[0].lower()
+    capacitors = []
+    for number, words in body:
         where = f"{path}:{number}"
-        if head == ".subckt":
-            if inside:
-                raise WiringError(f"{where}: .subckt inside .subckt {cell}")
-            if len(words) > 1 and words[1] == cell:
-                inside, ports = True, [word for word in words[2:] if "=" not in word]
-            continue
-        if not inside:
-            continue
-        if head == ".ends":
-            closed = True
-            inside = False
-            continue
-        if head.startswith("."):
-            raise WiringError(f"{where}: unexpected {words[0]} in {cell}")
+        head = words[0].lower()
         if head[0] == "c":
             if not extracted:
                 raise WiringError(f"{where}: the schematic holds a capacitor {words[0]}")
             capacitors.append(read_capacitor(words, where))
         elif head[0] not in "xr":
             raise WiringError(f"{where}: unexpected element {words[0]}")
-    if ports is None:
-        raise WiringError(f"{path}: no .subckt {cell}")
-    if not closed:
-        raise WiringError(f"{path}: .subckt {cell} has no .ends")
     if extracted and not capacitors:
         raise WiringError(f"{path}: {cell} holds no Cw lines, so it is no extraction")
     return Netlist(cell, ports, text, capacitors, str(path))

@@ -322,3 +322,11 @@ def test_mismatch_samples(tmp_path):
         print(f"dvref {row['dvref']:.4f} V, J {row['j']:.4f} mA/um, J of the loop {row['j_loop']:.4f} mA/um")
         dv = sim.load_sizing()["dv_v"]
         assert 0.75 * dv < row["dvref"] < 1.25 * dv and 0.045 < row["j_loop"] < 0.075
+
+
+def test_device_names_of_the_bias_cell():
+    names = biasmm.device_names((sim.CELLS / "CML_BIAS.spice").read_text(), "CML_BIAS")
+    print(f"{len(names)} devices in CML_BIAS")
+    assert "XDT" in names and "XRC" in names and len(names) == len(set(names))
+    with pytest.raises(biasmm.BiasError, match="has no .ends"):
+        biasmm.device_names((CASES / "buffer_no_ends.spice").read_text(), "CML_BUF_1", "buffer_no_ends.spice")

@@ -43,3 +43,33 @@ def test_split_words_of_a_device_line():
 def test_split_words_refuses_garbled_lines(words, message):
     with pytest.raises(ValueError, match=message):
         spice.split_words(words)
+
+
+SUBCKT = """* two cells
+.subckt OTHER a b
+R1 a b 1k
+.ends
+.subckt CELL A Y VDD VSS w=1
+X1 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
++ m=2
+C1 Y VSS 1f
+.ends CELL
+"""
+
+
+def test_subckt_body_gives_ports_and_statements():
+    ports, body = spice.subckt_body(SUBCKT, "CELL")
+    assert ports == ["A", "Y", "VDD", "VSS"]
+    assert [(number, words[0]) for number, words in body] == [(6, "X1"), (8, "C1")]
+    assert body[0][1][-1] == "m=2"
+
+
+@pytest.mark.parametrize("text, message", [
+    (SUBCKT.replace(".subckt CELL", ".subckt NONE"), "no .subckt CELL"),
+    (SUBCKT.replace(".ends CELL\n", ""), ".subckt CELL has no .ends"),
+    (SUBCKT.replace("C1 Y VSS 1f", ".subckt INNER\nC1 Y VSS 1f"), "line 8: .subckt inside .subckt CELL"),
+    (SUBCKT.replace("C1 Y VSS 1f", ".param x=1"), "line 8: unexpected .param in CELL"),
+])
+def test_subckt_body_fails_on_a_broken_subcircuit(text, message):
+    with pytest.raises(ValueError, match=message):
+        spice.subckt_body(text, "CELL")
