@@ -56,7 +56,7 @@ This table follows each finding of the plan's design review to the fix that swin
      - medium
      - A three-finger tail has a mismatch sigma of 9.4%, so a band set without it fails mismatch samples.
      - Swing and steering rows run 30 fixed-seed mismatch samples; the band and finger counts are set with that sigma in view.
-     - The ``bias_swing_samples`` and ``bias_j_sigma`` rows run 30 samples at tt. Pending: ``cml:spec:bias_swing_samples`` (4 of 30 outside the band) and ``mission:bench:steering``.
+     - The ``bias_swing_samples`` and ``bias_j_sigma`` rows run 30 samples at tt. Pending: ``cml:spec:bias_swing_samples`` and ``mission:bench:steering``.
    * - DR10
      - medium
      - A divide-by-two planned only at its toggle limit loses its state at 1 to 2 GHz.

@@ -1,7 +1,7 @@
 Operating point
 ===============
 
-Every CML cell of swing-port runs its switching and tail devices at one current density J and swings dV on each output. The device study fixed J at 0.06 mA/um. The runs described here fix the rest of the operating point: dV, the load, the sizes of CML_BIAS's own devices and the least finger count, and they check that the buffers hold J and the swing at tt, ss and ff, with a real reference source and under mismatch. The chosen values are in ``tech/sizing.toml``, each with the run that chose it.
+Every CML cell of swing-port runs its switching and tail devices at one current density J and swings dV on each output. The device study fixed J at 0.06 mA/um. The runs described here fix the rest of the operating point: dV, the load, the sizes of CML_BIAS's own devices and the least finger count, and they check that the buffers hold J and the swing at tt, ss and ff with a real reference source, and under mismatch at tt. The chosen values are in ``tech/sizing.toml``, each with the run that chose it.
 
 ============================ ============================================= ==========================================
 Quantity                     Value                                         Chosen by
@@ -115,7 +115,7 @@ Nf   J sigma/mean   swing sigma/mean lowest and highest swing
 4    7.4%           8.8%             0.389 to 0.575 V
 ==== ============== ================ =========================
 
-More fingers help little, because the replicas' shared part stays. No count up to 4 keeps the lowest sample within the band, so the least Nf stays at 2, the least that the slices pair symmetrically. On the extracted cells signoff's ``bias_swing_samples`` row finds 4 of 30 samples outside the band (0.420 to 0.594 V), and ``bias_j_sigma`` finds 6.4%.
+More fingers help little, because the replicas' shared part stays. No count up to 4 keeps the lowest sample within the band, so the least Nf stays at 2, the least that the slices pair symmetrically. On the extracted cells signoff's ``bias_swing_samples`` row finds 3 of 30 samples outside the band (0.366 to 0.581 V), and ``bias_j_sigma`` finds 5.7%.
 
 Bias loops
 ----------
@@ -140,9 +140,9 @@ Buffer chain
 ====== ============ ================== =====
 Corner CML_BUF_1    sg13g2_buf_1       Ratio
 ====== ============ ================== =====
-tt     1.19 GHz     6.79 GHz           0.18
-ss     1.02 GHz     4.48 GHz           0.23
-ff     1.30 GHz     10.50 GHz          0.12
+tt     1.43 GHz     6.79 GHz           0.21
+ss     1.19 GHz     4.48 GHz           0.27
+ff     1.60 GHz     10.50 GHz          0.15
 ====== ============ ================== =====
 
-On the schematic cells the same command finds 2.65 GHz at tt (``tests/cases/toggle/found_tt.toml``), so the drawn wiring and resistors more than halve the rate. The serializer needs a 5 GHz toggle at tt and 2.5 GHz at ss. The stretch rows ``chain_toggle_10gbps`` and ``chain_toggle_5gbps`` print the gap, and ``signoff/pending`` lists it.
+On the schematic cells the same command finds 2.65 GHz at tt (``tests/cases/toggle/found_tt.toml``), so the drawn wiring and resistors take the rate at tt from 2.65 to 1.43 GHz. The serializer needs a 5 GHz toggle at tt and 2.5 GHz at ss. The stretch rows ``chain_toggle_10gbps`` and ``chain_toggle_5gbps`` print the gap, and ``signoff/pending`` lists it.
