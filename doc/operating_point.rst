@@ -145,4 +145,4 @@ ss     1.19 GHz     4.48 GHz           0.27
 ff     1.60 GHz     10.50 GHz          0.15
 ====== ============ ================== =====
 
-On the schematic cells the same command finds 2.65 GHz at tt (``tests/cases/toggle/found_tt.toml``), so the drawn wiring and resistors take the rate at tt from 2.65 to 1.43 GHz. The serializer needs a 5 GHz toggle at tt and 2.5 GHz at ss. The stretch rows ``chain_toggle_10gbps`` and ``chain_toggle_5gbps`` print the gap, and ``signoff/pending`` lists it.
+On the schematic cells the same command finds 2.65 GHz at tt (``tests/cases/toggle/found_tt.toml``), so the drawn wiring and resistors take the rate from 2.65 to 1.43 GHz. The serializer needs a 5 GHz toggle at tt and 2.5 GHz at ss. The stretch rows ``chain_toggle_10gbps`` and ``chain_toggle_5gbps`` print the gap, and ``signoff/pending`` lists it.

@@ -2,7 +2,7 @@
 
 swing-port is a MOS current-mode logic (CML) cell library for IHP SG13G2, built on the kit's 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`. It serves an optical-link retimer and 2:1 multiplexer that must run at the least energy per bit the process allows.
 
-A cell is a differential pair or a stack of pairs, with an nMOS tail and, on each output, a pMOS load at VBP beside a kit rppd resistor that carries most of the current. Every switching and tail device runs at one current density J, and a cell grows only by its finger count Nf at a fixed finger width and gate length (`tech/sizing.toml`). The swing is the tail current times the load resistance. CML_BIAS holds that product at IREF times its swing-reference rppd, so the swing follows the rppd's corner and temperature and stays within the sizing table's band at tt, ss and ff. One replica loop sets the tail bias VBN, a second sets the load bias VBP, and the swing reference is a copy of the reference current through that kit rppd resistor. Every CML signal is a pair (X and X_N), and every CML cell takes VBN and VBP on its own Metal2 tracks.
+A cell is a differential pair or a stack of pairs, with an nMOS tail and, on each output, a pMOS load at VBP beside a kit rppd resistor that carries most of the current. Every switching and tail device runs at one current density J, and a cell grows only by its finger count Nf at a fixed finger width and gate length (`tech/sizing.toml`). The swing is the tail current times the load resistance. CML_BIAS holds that product at IREF times its swing-reference rppd, so the swing follows the rppd's corner and temperature and stays within the sizing table's band at tt, ss and ff. One replica loop sets the tail bias VBN, and a second sets the load bias VBP. Every CML signal is a pair (X and X_N), and every CML cell takes VBN and VBP on its own Metal2 tracks.
 
 Layouts are generated, never drawn by hand. lclayout places and routes one unit slice of each cell from a technology file that is generated from the kit's rule values (`tech/rules.toml`). klayout.db then places Nf slices side by side, joins their nets with Metal3 straps on the tech LEF's grid, draws the two load resistors from the kit's PCell in two lanes right of the slices, and adds the bias pins, the taps, the boundary and short Metal2 pins on the tech LEF's Metal2 tracks. `doc/wiring.rst` gives the wiring rules, the strap model and each cell's wiring table. A cell that lclayout cannot produce is drawn by klayout.db, and `make` prints that fallback list with the reason for each cell.
 
@@ -14,7 +14,7 @@ Layouts are generated, never drawn by hand. lclayout places and routes one unit 
 | CML_BUF_1 | Y = A, tail 2 x Wf x J | A, A_N, Y, Y_N, VBN, VBP, VDD, VSS |
 | CML_BUF_2 | Y = A, twice the tail fingers of CML_BUF_1 | A, A_N, Y, Y_N, VBN, VBP, VDD, VSS |
 
-Each buffer carries a level device, an nMOS with its gate at VDD between the tail and the pair, so that its tail sees the V_DS of the tallest stack, which the bias replicas copy. The block sources IREF = nf x Wf x J = 60 uA into CML_BIAS from VDD. J and the swing scale with IREF, so IREF must stay within +4.9% and -3.9% of 60 uA. Both bounds are set at ff (-40 C, 1.32 V), where the sign-off run with exactly 60 uA gives J = 0.0629 mA/um against the sizing table's 0.066 mA/um and a swing of 0.442 V against the band's 0.425 V, and any error of the IREF source counts against them. The IREF pin sits at 0.54 V at tt and 0.65 V at ss, where a pMOS source of 16 x 2/2 um delivers IREF within 1.3% (`benches/bias_iref.cir`).
+Each buffer carries a level device, an nMOS with its gate at VDD between the tail and the pair, so that its tail sees the V_DS of the tallest stack, which the bias replicas copy. The block sources IREF = nf x Wf x J = 60 uA into CML_BIAS from VDD. J and the swing scale with IREF, so IREF must stay within +4.9% and -3.9% of 60 uA. Both bounds are set at ff (-40 C, 1.32 V), where the sign-off run with exactly 60 uA gives J = 0.0629 mA/um against its upper limit of 0.066 mA/um and a swing of 0.442 V against the band's 0.425 V. Any error of the IREF source counts against this range. The IREF pin sits at 0.54 V at tt and 0.65 V at ss, where a pMOS source of 16 x 2/2 um delivers IREF within 1.3% (`benches/bias_iref.cir`).
 
 The central block (`doc/block.rst`, `block/`) places and routes every row cell with OpenROAD, one CML_BIAS feeding trees of CML_BUF_1 and CML_BUF_2 beside a few kit cells, on the tech LEF's Metal2 and Metal3 grids and with port buffering, repair and clock tree synthesis left out. `make block` builds it into `build/block/` in about 15 s on two cores, fails on any routing violation, and compares the routed netlist with `block/central.v`, allowing only fill. `make block-stress` routes the same netlist at 80% utilisation and `make block-probe` a block of 89 cells at 65%, both as records that never fail CI.
 
